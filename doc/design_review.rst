@@ -1,0 +1,214 @@
+Design review
+=============
+
+The design is checked by giving a reader who is new to it only the
+requirements and the architecture. That reader looks for faults and must
+back each one with a failing case. Every finding is kept here with its
+failing case, its severity, the fix now in the architecture and the test or
+run that covers it. Where that test does not exist yet, the milestone that
+will build it is named, and its row stands in ``signoff/pending`` as
+``todo:ITEM``. If you change the architecture, the change goes through the
+same review and its findings are added to this page.
+
+The findings of the design review of the architecture came from reading the
+architecture, the reference "Race-free NORA-based cascaded dynamic CML", the
+signoff manual and the kit's files, with hand calculations. No simulation was
+run for them. The arithmetic of R1, R2 and R11 was repeated with the same
+result. R4 and R8 rest on scaling and per-run estimates, which the first runs
+will replace.
+The slow-corner probe figures quoted in R2 and R4 come from ngspice runs with
+ideal capacitors that are not kept in the project. Eq. 2 is the sizing rule
+of Sect. 3.1 of the reference.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Eq. 2 cannot size either C_S
+     - With the N low level at 0.40 V and \|Vt,p\| at 0.45 V at slow, the
+       denominator of Eq. 2 is 1.08 − 0.68 − 0.45 = −0.05 V. For the P stage
+       Eq. 2 gives C_S = 0.47 C_out, but the pull-up turns off when C_S
+       reaches about 0.85 V, so only 0.47 × 0.23 = 0.11 V reaches the output
+       against the 0.20 V limit.
+     - high
+     - The N stage is sized from C_S / C_out = (VDD − V_NL) / V_NL at the
+       fast corner and the P stage from ΔV / (VDD − V_NL − \|Vt,p\|). Eq. 2
+       is reported beside both as the reference's prediction, and the sizing
+       code fails on a zero or negative denominator.
+     - C_S sizing study at every corner, with a hand calculation where V_NL
+       lies above the swing and a negative denominator that must fail. Not
+       built yet, milestone 0.1 (``todo:study:cs_sizing``). For the N stage,
+       the swing bench rows ``swing.n_low_*`` at every corner in signoff
+       (``benches/swing.sp``, part of milestone 0.1).
+   * - R2
+     - The PMOS pre-discharge keeps a data history
+     - The PMOS pre-discharge ends in subthreshold (0.43 to 0.47 V after
+       1 ns at slow) and keeps falling about 0.1 V per decade of time. After
+       100 equal cycles the output that held low starts up to 0.2 V below the
+       other, so the first flip leaves 0.04 V or less against the 0.10 V that
+       dr2cmos needs, and a one-cycle bench would still pass.
+     - high
+     - M5 and M6 are sg13_lv_nmos on CLK_B, the one deviation from Fig. 4 of
+       the reference. The P low level is at most 0.05 V, and the first flip
+       after 100 equal cycles must stay within 0.03 V of the difference with
+       alternating data.
+     - History bench, first flip after 100 equal cycles at slow. Not built
+       yet, milestone 0.1 with kd_dyp_inv_1 (``todo:bench:history``).
+   * - R3
+     - The planted pre-discharge fault matched the fix
+     - The fault tied M5 and M6 to CLK_B, which is the NMOS design itself.
+       The patch would either not apply or give back a passing circuit, and
+       a crash counts as no catch.
+     - high
+     - The fault ties the gates of M5 and M6 of kd_dyp_inv_1 to CLK instead
+       of CLK_B, in schematic and layout, and the logic check must fail.
+     - Planted fault ``p_predischarge_phase``. Not built yet, added with
+       kd_dyp_inv_1 in milestone 0.1 (``todo:fault:p_predischarge_phase``).
+   * - R4
+     - The slow corner does not close at 500 MHz
+     - In the lane the P-mux2 has three PMOS in series and does not move
+       until the N-mux2 output falls below about 0.6 V. Scaling the probe's
+       inverter difference of 0.2 to 0.33 V after 1 ns gives 0.11 to 0.18 V,
+       under the 0.20 V limit.
+     - high
+     - 500 MHz is specified at typ. The slow-corner rate comes from the fmax
+       bench on the lane with a provisional floor of 250 MHz, and the N low
+       level is at most 0.30 V at slow.
+     - nora, lane and fmax benches at slow. Not built yet, the nora bench in
+       milestone 0.2 and the lane and fmax benches in milestone 0.3
+       (``todo:bench:nora``, ``todo:bench:lane``, ``todo:bench:fmax``).
+   * - R5
+     - dr2cmos samples while the P outputs collapse
+     - The latch takes the P outputs at the falling CLK edge, where the
+       pre-discharge starts. Its window is about one inverter delay instead
+       of half a period (1 ns at 500 MHz).
+     - high
+     - A spec row requires the P difference to stay at least 0.10 V for the
+       dr2cmos decision time after CLK falls, at every corner. The P cell's
+       local clock turns M2 off and the pre-discharge on at the same CLK_B
+       edge, one inverter delay after CLK.
+     - Lane bench at every corner. Not built yet, milestone 0.3
+       (``todo:bench:lane``).
+   * - R6
+     - CMOS inputs can change during evaluation
+     - At slow, sg13g2_dfrbp_1 switches its output 0.29 to 0.60 ns after the
+       rising edge. Both branches of the N stage then discharge, both outputs
+       end low, and the P stage resolves noise.
+     - high
+     - Every CMOS-driven input carries a setup check to the rising CLK edge
+       and a hold check to the falling edge in Liberty. The first stage of
+       the block and the macro is fed from latches that are transparent
+       while CLK is low.
+     - The late_input case in tests/cases, an input that changes 0.3 ns into
+       evaluation and must show the double discharge. Not built yet
+       (``todo:bench:late_input``). Signoff's arcs check on setup and hold,
+       which runs once the Liberty arrives with the next step.
+   * - R7
+     - CI could not match the committed Liberty
+     - CI characterised two corners on a coarser grid while three 5 by 5
+       files are committed. Signoff compares each committed Liberty with the
+       rebuilt one within 1%, so the check could never pass.
+     - high
+     - CI characterises every committed corner on the committed grid. Cost
+       is cut per point (one run per arc and input slew sweeps the loads),
+       never by dropping points.
+     - Signoff's rebuilt check on ``lib/*.lib``. Not built yet, the Liberty
+       comes with the next step of milestone 0.1 and its row is in
+       ``signoff/pending``.
+   * - R8
+     - CI time was underestimated
+     - Three corners with PSP devices at 1 to 2 s per deck, macro
+       characterisation, setup and hold bisection and signoff's own
+       re-simulation come to an estimated 2 to 7 hours on two cores, against
+       a limit of 60 minutes.
+     - high
+     - The macro's Liberty is an OpenSTA timing model and the STB macro is a
+       study netlist. The first cell's characterisation is timed before more
+       cells are added, and ``.ci/run`` prints the time of each step.
+     - The CI log. ``.ci/run`` prints the time of each step, and the CI step
+       times of the first landing are held to 60 minutes.
+   * - R9
+     - No release could be cut
+     - One pending list holds every later item, so ``signoff run --release``
+       cannot pass before the last milestone. Signoff also removes a row of
+       its own kind that has nothing failing under it, so an unbuilt item
+       could not be listed.
+     - high
+     - Unbuilt items are listed under the project's own key ``todo:ITEM``.
+       Releases 0.1 to 0.3 are milestones in doc/releases.rst, and a release
+       is cut once the list is empty.
+     - The ``todo:`` rows in ``signoff/pending`` and the milestones in
+       doc/releases.rst. CI prints the list, and ``signoff run`` shows no
+       refused row.
+   * - R10
+     - The pin-access check would miss a pin off its track
+     - OpenROAD types an access point on a narrow pin's centre line as
+       on-grid wherever the pin lies. A macro pin moved by half a track still
+       counts as accessible, so counting those types finds nothing.
+     - high
+     - The project's check tests the coordinates of each access point
+       against the track grid itself (Metal2 x on 0.48 µm, Metal1 and Metal3
+       y on 0.42 µm) and fails on a pin with fewer than two on-grid Metal1 or
+       Metal2 points.
+     - Pin-access check with on-track, half-track, narrow and wide pins of
+       known result (``todo:check:pin_access``) and the planted fault
+       ``macro_pin_off_track`` (``todo:fault:macro_pin_off_track``). Neither
+       is built yet, milestone 0.3.
+   * - R11
+     - The macro's pins do not fit on two edges
+     - 8 lanes of 9 pins plus 5 shared pins make 77 pins, against 46 to 72
+       Metal2 slots on the top and bottom edges.
+     - medium
+     - Each lane's data inputs and output are Metal1 pins on the side edges,
+       on the tracks of its own row (18 a lane). The select pairs and the
+       clock are Metal2 pins on the top and bottom edges.
+     - Pin-access check on the macro. Not built yet, milestone 0.3
+       (``todo:check:pin_access``).
+   * - R12
+     - Eq. 4 is only part of the supply charge
+     - In the P cell the local clock inverter, the clock pin and the edge
+       overlaps carry more charge than the data path. A supply figure taken
+       from Eq. 4 alone understates the charge drawn each cycle.
+     - medium
+     - The supply bench reports the data path, the local clock inverter and
+       the overlap separately, and Eq. 4 gives only the data-path term.
+     - Supply bench. Not built yet (``todo:bench:supply``).
+   * - R13
+     - The rule table misread the deck
+     - The deck merges the technology table into the default table, so the
+       default value wins where both hold a key, and a loader that let the
+       technology value win draws to the wrong number. Cnt.a, V1.a and Vn.a
+       are exact sizes, and the kit's own "No value" for LBE_h would stop a
+       loader that demands a number everywhere.
+     - medium
+     - Rules load as the deck does, with the senses minimum, maximum and
+       exact. Loading fails on a value on the wrong side of its sense, a
+       name not in the kit, a used entry that is not a number, or a missing
+       or garbled table.
+     - ``tests/test_rules.py``, with each sense just past the kit value, the
+       kit's own value, an unused non-number kit entry, a used one, a
+       missing and a garbled table, and the kit name nokit.
+   * - R14
+     - The area comparison was unfair
+     - A lane latches its output. Comparing it with sg13g2_mux4_1 alone
+       leaves the latch out of the kit side only.
+     - medium
+     - The comparison study sets a lane and the macro against sg13g2_mux4_1
+       followed by sg13g2_dlhq_1, all extracted.
+     - Comparison study. Not built yet, milestone 0.3
+       (``todo:study:comparison``).
+
+Second review
+-------------
+
+The cases of the second review are entered below as they are run.

@@ -1,0 +1,1 @@
+# Keldyn cell library

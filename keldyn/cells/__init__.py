@@ -1,0 +1,8 @@
+# Cell generators
+
+from keldyn.cells import kd_dyn_buf_1, kd_dyn_inv_1
+
+CELLS = {
+    "kd_dyn_inv_1": kd_dyn_inv_1,
+    "kd_dyn_buf_1": kd_dyn_buf_1,
+}
