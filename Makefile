@@ -9,7 +9,7 @@ all: views
 
 # Python packages the generators import, in a venv under build/
 $(VENV)/ready: requirements.txt
-	python3 -m venv --system-site-packages $(VENV)
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 

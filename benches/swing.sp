@@ -1,10 +1,11 @@
 * keldyn swing bench: N-type output levels after extraction
 
 * Each output carries one gate of the planned P-type input pair
-* (sg13_lv_pmos, w=2u over two fingers) and 10 um of Metal2 at 0.2 fF/um.
+* (sg13_lv_pmos, w=2u over two fingers), 10 um of Metal2 at 0.2 fF/um
+* and cextra, the routed load beyond that, up to the outputs' maximum.
 .subckt nload out vdd
 XL vdd out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-CW out 0 2f
+CW out 0 {2f + cextra}
 .ends
 
 VDD vdd 0 {vdd}

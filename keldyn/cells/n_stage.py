@@ -12,9 +12,20 @@ RESET_WIDTH = 0.50
 CLOCK_N_WIDTH = 0.74
 CLOCK_P_WIDTH = 1.00
 CAP_WIDTH = 1.24
-CAP_LENGTH = 1.00
+CAP_FINGERS = 4
 LENGTH = 0.13
-SITES = 12
+SITES = 11
+
+PINS = {"A": "INPUT", "A_N": "INPUT", "CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT",
+        "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def cap_length(rules, width):
+    """Finger length of C_S when its fingers fill the upper PMOS row."""
+    end = rules["Cnt.c"] + rules["Cnt.a"] + rules["Cnt.f"]
+    middle = 2 * rules["Cnt.f"] + rules["Cnt.a"]
+    span = width - 2 * rules["pSD.c"] - 2 * end - (CAP_FINGERS - 1) * middle
+    return math.floor(span / CAP_FINGERS / 0.01 + 1e-9) * 0.01
 
 
 def build(name, rules, left_input, right_input):
@@ -26,25 +37,26 @@ def build(name, rules, left_input, right_input):
     strip = half_cont + rules["M1.c"]
     m1_space = rules["M1.b"]
     pad = half_cont + rules["Cnt.d"]
+    pad_cap = half_cont + rules["M1.c1"]
 
     # Spacings that keep pads and pin stripes clear of the contact strips
     to_contact = LENGTH / 2 + rules["Cnt.f"] + half_cont
     clear = snap(2 * strip + m1_space - to_contact)
-    pad_clear = snap(pad + rules["Gat.b"] + pad - to_contact)
-    via_cap = rules["V1.a"] / 2 + rules["V1.c1"]
-    cap_clear = snap(strip + m1_space + via_cap - to_contact)
+    pad_clear = snap(strip + m1_space + pad_cap - to_contact)
 
-    # Pad heights: inputs in the gap, clocks just under the VDD rail
+    # Pad heights: inputs in the gap, the clock under the VDD rail, the reset gate over the VSS rail
     gap_y = snap(g.nmos_high + rules["Cnt.e"] + half_cont)
     clock_y = snap(template.MIDDLE - template.RAIL_WIDTH / 2 - m1_space - half_cont)
-    stripe_low = snap(template.RAIL_WIDTH / 2 + rules["M1.e"] + 2 * strip + m1_space)
-    x_clock = 0.96
+    channel_y = snap(template.RAIL_WIDTH / 2 + rules["M1.e"] + strip)
+    stripe_low = snap(channel_y + strip + m1_space)
 
-    # Lower half: input pair and the two evaluate fingers, precharge pair above
-    # Output columns and input gates sit on Metal2 tracks, one track apart
+    # Output columns, input gates and the clock pin sit on Metal2 tracks
+    x_clock = template.TRACK_X
     out_clear = snap(template.TRACK_X - to_contact)
     middle = snap((4 * template.TRACK_X - 4 * to_contact - 2 * clear) / 2 - to_contact)
     x_qn = snap(template.TRACK_X * math.ceil((x_clock + 2 * strip + m1_space) / template.TRACK_X))
+
+    # Lower half: input pair and the two evaluate fingers, precharge pair above
     pair_low = g.nmos_high - PAIR_WIDTH
     pair = mos_row(lower, x_qn - half_cont - rules["Cnt.c"], pair_low, PAIR_WIDTH, [
         ("Q_N", 0, out_clear), (left_input, LENGTH), ("TAIL", clear, 0), ("CLK", LENGTH), ("CS", middle, middle),
@@ -53,18 +65,26 @@ def build(name, rules, left_input, right_input):
     column = {index: x for index, (net, x) in pair.columns.items()}
     gate = {index: x for index, (net, x, length) in pair.gates.items()}
     x_cs = column[4]
-    inverter_end = x_clock + to_contact + cap_clear + half_cont + rules["Cnt.c"]
-    assert x_cs - 2 * to_contact - pad_clear - half_cont - rules["Cnt.c"] >= inverter_end + rules["Act.b"]
 
     precharge = mos_row(lower, column[2] - half_cont - rules["Cnt.c"], g.pmos_low, PRECHARGE_WIDTH, [
         "Q_N", ("CLK", LENGTH), ("VDD", middle, middle), ("CLK", LENGTH), "Q"])
     pcolumn = {index: x for index, (net, x) in precharge.columns.items()}
 
-    # Clock gates run from the pair through the precharge pair to a poly line under the rail
+    # Clock inverter to the right of the pair, sharing one gate line
+    inverter_start = pair.activ[2] + rules["Act.b"]
+    inverter_n = mos_row(lower, inverter_start, g.nmos_high - CLOCK_N_WIDTH, CLOCK_N_WIDTH, [
+        "CLK_B", ("CLK", LENGTH), "VSS"])
+    inverter_p = mos_row(lower, inverter_start, g.pmos_low, CLOCK_P_WIDTH, [
+        "CLK_B", ("CLK", LENGTH), "VDD"])
+    x_clock_b, x_inverter = inverter_n.columns[0][1], inverter_n.gates[1][1]
+    x_vss = inverter_n.columns[2][1]
+    assert inverter_p.activ[2] <= width - rules["pSD.c"]
+
+    # Clock gates run through both rows to a poly line under the VDD rail
     line_low = clock_y - LENGTH / 2
-    for x in (gate[3], gate[5]):
-        lower.box("GatPoly", x - LENGTH / 2, pair_low, x + LENGTH / 2, line_low + LENGTH)
-    lower.box("GatPoly", x_clock, line_low, gate[5] + LENGTH / 2, line_low + LENGTH)
+    for x, low in ((gate[3], pair_low), (gate[5], pair_low), (x_inverter, g.nmos_high - CLOCK_N_WIDTH)):
+        lower.box("GatPoly", x - LENGTH / 2, low, x + LENGTH / 2, line_low + LENGTH)
+    lower.box("GatPoly", x_clock, line_low, x_inverter + LENGTH / 2, line_low + LENGTH)
     poly_contact(lower, x_clock, clock_y, along="x")
     lower.box("Metal1", x_clock - strip, stripe_low, x_clock + strip, clock_y + half_cont)
 
@@ -76,7 +96,7 @@ def build(name, rules, left_input, right_input):
         lower.box("Metal1", x - strip, stripe_low, x + strip, gap_y)
 
     # Outputs jog through the gap from the precharge drains to the pair drains
-    jog_low = snap(gap_y + half_cont + rules["M1.c1"] + m1_space)
+    jog_low = snap(gap_y + pad_cap + m1_space)
     for n_index, p_index in ((0, 0), (8, 4)):
         x_n, x_p = column[n_index], pcolumn[p_index]
         lower.box("Metal1", x_n - strip, pair.strips[n_index][1], x_n + strip, jog_low + 2 * strip)
@@ -84,62 +104,58 @@ def build(name, rules, left_input, right_input):
         lower.box("Metal1", x_p - strip, jog_low, x_p + strip, precharge.strips[p_index][3])
 
     # Tail fingers join under the evaluate switch
-    tail_y = snap(template.RAIL_WIDTH / 2 + rules["M1.e"])
-    lower.box("Metal1", column[2] - strip, tail_y, column[6] + strip, tail_y + 2 * strip)
+    lower.box("Metal1", column[2] - strip, channel_y - strip, column[6] + strip, channel_y + strip)
     for index in (2, 6):
-        lower.box("Metal1", column[index] - strip, tail_y, column[index] + strip, pair.strips[index][3])
+        lower.box("Metal1", column[index] - strip, channel_y - strip, column[index] + strip, pair.strips[index][3])
 
-    # Precharge source to the rail
+    # Sources to the rails, CLK_B down through the gap
     lower.box("Metal1", pcolumn[2] - strip, precharge.strips[2][1], pcolumn[2] + strip, template.MIDDLE)
+    lower.box("Metal1", x_vss - strip, 0, x_vss + strip, inverter_n.strips[2][3])
+    lower.box("Metal1", x_vss - strip, inverter_p.strips[2][1], x_vss + strip, template.MIDDLE)
+    lower.box("Metal1", x_clock_b - strip, inverter_n.strips[0][1], x_clock_b + strip, inverter_p.strips[0][3])
 
-    # Upper half: clock inverter under the clock strap
-    inverter_n = mos_row(upper, x_clock - to_contact - cap_clear - half_cont - rules["Cnt.c"],
-                         g.nmos_high - CLOCK_N_WIDTH, CLOCK_N_WIDTH, [
-                             ("CLK_B", 0, cap_clear), ("CLK", LENGTH), ("VSS", cap_clear, 0)])
-    inverter_p = mos_row(upper, x_clock - to_contact - cap_clear - half_cont - rules["Cnt.c"],
-                         g.pmos_low, CLOCK_P_WIDTH, [
-                             ("CLK_B", 0, cap_clear), ("CLK", LENGTH), ("VDD", cap_clear, 0)])
-    x_clock_b, x_vss = inverter_n.columns[0][1], inverter_n.columns[2][1]
-    upper.box("GatPoly", x_clock - LENGTH / 2, g.nmos_high, x_clock + LENGTH / 2, clock_y)
-    poly_contact(upper, x_clock, clock_y, along="x")
-    upper.box("Metal1", x_clock_b - strip, inverter_n.strips[0][1], x_clock_b + strip, inverter_p.strips[0][3])
-    upper.box("Metal1", x_vss - strip, 0, x_vss + strip, inverter_n.strips[2][3])
-    upper.box("Metal1", x_vss - strip, inverter_p.strips[2][1], x_vss + strip, template.MIDDLE)
-
-    # Reset switch on its own strip, its drain under the CS strap
-    x_reset_gate = snap(x_cs - to_contact - pad_clear)
-    reset_start = x_reset_gate - to_contact - half_cont - rules["Cnt.c"]
+    # Upper half: C_S reset, its gate reached from the CLK_B strap along the VSS side
+    vss_clear = snap(strip + m1_space + pad_cap - to_contact)
+    cs_clear = snap(pad + rules["Gat.b"] + LENGTH / 2 - to_contact)
+    reset_gate = x_cs - to_contact - cs_clear
+    reset_start = reset_gate - to_contact - vss_clear - half_cont - rules["Cnt.c"]
     reset = mos_row(upper, reset_start, g.nmos_high - RESET_WIDTH, RESET_WIDTH, [
-        "VSS", ("CLK_B", LENGTH), ("CS", pad_clear, 0)])
+        ("VSS", 0, vss_clear), ("CLK_B", LENGTH), ("CS", cs_clear, 0)])
     assert abs(reset.columns[2][1] - x_cs) < 1e-6
     x_reset_vss = reset.columns[0][1]
     upper.box("Metal1", x_reset_vss - strip, 0, x_reset_vss + strip, reset.strips[0][3])
-    upper.box("GatPoly", x_reset_gate - LENGTH / 2, g.nmos_high, x_reset_gate + LENGTH / 2, gap_y)
-    poly_contact(upper, x_reset_gate, gap_y, along="y")
-    upper.box("Metal1", x_clock_b - strip, gap_y - strip, x_reset_gate + strip, gap_y + strip)
+    upper.box("GatPoly", reset_gate - LENGTH / 2, channel_y, reset_gate + LENGTH / 2, g.nmos_high - RESET_WIDTH)
+    poly_contact(upper, reset_gate, channel_y, along="x")
+    upper.box("Metal1", reset_gate, channel_y - strip, x_clock_b + strip, channel_y + strip)
 
-    # C_S: two fingers whose gates meet under the Activ and reach the CS pad
-    cap_start = x_cs - pad - rules["Cnt.f"] - half_cont - half_cont - rules["Cnt.c"]
-    cap = mos_row(upper, cap_start, g.pmos_low, CAP_WIDTH, [
-        "VDD", ("CS", CAP_LENGTH), "VDD", ("CS", CAP_LENGTH), "VDD"])
-    bar_high = g.pmos_low - rules["Gat.c"]
-    upper.box("GatPoly", x_cs - pad, bar_high - LENGTH, cap.gates[3][1] + CAP_LENGTH / 2, bar_high)
-    upper.box("GatPoly", x_cs - pad, gap_y, x_cs + pad, bar_high)
+    # C_S fills the upper PMOS row; its gates meet under the Activ at the CS pad
+    length = cap_length(rules, width)
+    fingers = ["VDD"]
+    for _ in range(CAP_FINGERS):
+        fingers += [("CS", length), "VDD"]
+    cap = mos_row(upper, rules["pSD.c"], g.pmos_low, CAP_WIDTH, fingers)
+    bar_low = g.nmos_high + rules["Gat.c"] + rules["Gat.b"]
+    assert bar_low + LENGTH <= g.pmos_low - rules["Gat.d"]
+    first, last = cap.gates[1][1] - length / 2, cap.gates[2 * CAP_FINGERS - 1][1] + length / 2
+    upper.box("GatPoly", first, bar_low, last, bar_low + LENGTH)
+    upper.box("GatPoly", x_cs - pad, gap_y, x_cs + pad, bar_low + LENGTH)
     poly_contact(upper, x_cs, gap_y, along="y")
     upper.box("Metal1", x_cs - strip, reset.strips[2][1], x_cs + strip, gap_y)
-    for index in (0, 2, 4):
-        x = cap.columns[index][1]
+    for index, (net, x) in cap.columns.items():
         upper.box("Metal1", x - strip, cap.strips[index][1], x + strip, template.MIDDLE)
 
-    # Straps across the VDD rail for the clock and the C_S node
-    via1(lower, x_clock, clock_y - 0.03, along="x")
-    via1(upper, x_clock, clock_y - 0.03, along="x")
-    upper.box("Metal1", x_clock - via_cap, clock_y - 0.33, x_clock + via_cap, clock_y)
-    lower.box("Metal2", x_clock - 0.1, clock_y - 0.2, x_clock + 0.1, template.HEIGHT - clock_y + 0.2)
-    via1(lower, x_cs, pair.strips[4][1] + 0.145)
-    lower.box("Metal1", x_cs - 0.105, pair.strips[4][3] - 0.43, x_cs + 0.105, pair.strips[4][3])
+    # Straps across the VDD rail for CLK_B and the C_S node
+    via_cap = rules["V1.a"] / 2 + rules["V1.c1"]
+    strap = rules["Mn.a"] / 2
+    clock_b_via = inverter_p.strips[0][3] - via_cap
+    via1(lower, x_clock_b, clock_b_via)
+    via1(upper, x_clock_b, channel_y, along="x")
+    lower.box("Metal2", x_clock_b - strap, clock_b_via, x_clock_b + strap, template.HEIGHT - channel_y)
+    cs_via = pair.strips[4][1] + via_cap
+    via1(lower, x_cs, cs_via)
     via1(upper, x_cs, gap_y)
-    lower.box("Metal2", x_cs - 0.1, pair.strips[4][1], x_cs + 0.1, template.HEIGHT - gap_y + 0.145)
+    lower.box("Metal1", x_cs - strap, pair.strips[4][3] - 0.43, x_cs + strap, pair.strips[4][3])
+    lower.box("Metal2", x_cs - strap, cs_via, x_cs + strap, template.HEIGHT - gap_y)
 
     # Pins
     pins = {
@@ -156,7 +172,3 @@ def build(name, rules, left_input, right_input):
         canvas.box("Metal1_pin", 0, y - template.RAIL_WIDTH / 2, width, y + template.RAIL_WIDTH / 2)
         canvas.label("Metal1_text", net, width / 2, y)
     return canvas
-
-
-PINS = {"A": "INPUT", "A_N": "INPUT", "CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT",
-        "VDD": "INOUT", "VSS": "INOUT"}
