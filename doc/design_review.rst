@@ -48,8 +48,8 @@ Findings
      - C_S sizing study at every corner, with a hand calculation where V_NL
        lies above the swing and a negative denominator that must fail. Not
        built yet, milestone 0.1 (``todo:study:cs_sizing``). For the N stage,
-       the swing bench rows ``swing.n_low_*`` at every corner in signoff
-       (``benches/swing.sp``, part of milestone 0.1).
+       the swing rows ``n_low_*`` in ``signoff/keldyn.limits.toml``, which run
+       ``benches/swing.sp`` after extraction at every corner (built).
    * - R2
      - The PMOS pre-discharge keeps a data history
      - The PMOS pre-discharge ends in subthreshold (0.43 to 0.47 V after
@@ -211,4 +211,66 @@ Findings
 Second review
 -------------
 
-The cases of the second review are entered below as they are run.
+A second reading of the architecture and the specification gave four more cases. Each was run with
+the shortest simulation that shows it, and the table gives what that run printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case and run
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A static dr2cmos output makes the supply charge depend on the data
+     - A full-swing output that holds its value draws charge only in a cycle where it rises.
+       ``tests/cases/review/static_output_charge.sp`` (sg13g2_inv_1 driving 10 fF, typical)
+       drew 15.9 fC in the cycle where the output rose and 0.0001 fC in the cycle where it held,
+       so eight lanes swing by about 127 fC from cycle to cycle. No limit covered the spread.
+     - high
+     - kd_dr2cmos_1 gets paired outputs Y and Y_N that both reset during evaluation and carry
+       matched loads, so exactly one rises every cycle. A limit on the supply-charge spread of a
+       lane and of the macro, over all data transitions with loaded outputs.
+     - Not built yet, milestone 0.2 (``todo:cell:kd_dr2cmos_1``, ``todo:spec:charge_spread``).
+   * - S2
+     - Static timing passes an input that changes during evaluation
+     - ``tests/cases/review/hold_falling.tcl`` times a rising-edge sg13g2_dfrbp_1 driving A of
+       kd_dyn_inv_1 at 500 MHz, with a probe Liberty whose setup_rising and hold_falling numbers
+       are made up. The flop output changes 0.17 ns after the rising edge, inside evaluation, yet
+       OpenSTA reports 1.77 ns of setup slack and 1.12 ns of hold slack, because it takes hold
+       against the falling edge before the launch.
+     - high
+     - A hold check to the rising CLK edge on every CMOS-driven input, as long as the longest
+       permitted high time. The case must then report a violation, and the same netlist with the
+       macro is added.
+     - Not built yet, with the Liberty (``todo:check:hold_rising``).
+   * - S3
+     - Routed load raises the N low level, and nothing limited that load
+     - The N low level comes from charge sharing, so extra load moves the level as well as the
+       delay. ``signoff sim signoff/keldyn.toml swing --at cextra=...`` on the first layout
+       (C_S 2.48 µm²) gave a slow low level of 0.255 V with the stated load, 0.292 V with 2 fF more
+       and 0.310 V with 3 fF more, past the 0.30 V limit with 15 µm of extra Metal2.
+     - high
+     - C_S grew to 3.82 µm² (the clock inverter moved beside the input pair and C_S fills the upper
+       PMOS row), and every swing row now also runs with 6 fF of extra load on each output. With it
+       the slow low level is 0.271 V, typical 0.294 V and fast 0.322 V. The Liberty will carry
+       that load as max_capacitance, and the routed block will fail an N-to-P net that exceeds it.
+     - Swing rows at ``cextra = 6e-15`` in ``signoff/keldyn.limits.toml`` (built). Liberty and block
+       parts not built yet (``todo:spec:max_capacitance``, ``todo:check:routed_load``).
+   * - S4
+     - The weakest P-stage condition, slow and cold, was never simulated
+     - ``tests/cases/review/pstage_cold.sp`` runs the extracted kd_dyn_inv_1 into a schematic
+       P stage sized for 0.25 V at slow and 125 °C. At slow the P difference is 0.38 V at 125 °C
+       and 0.28 V at −40 °C. With the earlier, smaller C_S of the N cell it was 0.34 V and 0.23 V,
+       and a P C_S sized for 0.20 V hot gave 0.12 V cold. The N stage itself is better cold
+       (0.174 V against 0.186 V).
+     - medium
+     - The slow swing rows also run at −40 °C (built). The P-type C_S is sized at the worst corner,
+       slow cold included, and the P benches (history, nora, fmax, lane and the P swing rows) run
+       slow at both temperatures.
+     - Slow swing rows at ``temp = [-40, 125]`` (built). P parts not built yet
+       (``todo:cell:kd_dyp_inv_1``, ``todo:spec:p_levels``, ``todo:bench:history``,
+       ``todo:bench:nora``, ``todo:bench:fmax``, ``todo:bench:lane``).

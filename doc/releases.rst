@@ -1,0 +1,31 @@
+Milestones
+==========
+
+A release is cut with ``signoff run signoff/keldyn.toml --release`` only when ``signoff/pending`` is
+empty. Until then releases 0.1 to 0.3 are milestones, tracked here. Every item that is not built has
+a ``todo:`` row in the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Milestone
+     - Contents
+     - State
+   * - 0.1
+     - rule table, template, kd_dyn_inv_1, kd_dyn_buf_1, kd_dyp_inv_1, kd_dyn_mux2_1,
+       kd_dyp_mux2_1, the swing bench, Liberty at three corners, the C_S sizing study and the
+       routed block
+     - rule table, template, kd_dyn_inv_1, kd_dyn_buf_1 and the swing bench are built and pass
+       drc, abutment, lvs, pex, lef, original, logic, spec and faults; Liberty, the routed block,
+       the P-type and multiplexer cells and the study are pending
+   * - 0.2
+     - kd_dyn_and2_1, kd_dyp_and2_1, kd_dyn_stb_1, kd_mcml_inv_1, kd_dr2cmos_1 and the cascade
+       benches
+     - not started
+   * - 0.3
+     - kd_nora_mux4x8, its timing model, the pin-access check, the comparison table and the
+       Taguchi study
+     - not started
+   * - 0.4
+     - kd_cml_latch_1 and kd_cml_div2_1 on npn13G2
+     - not started

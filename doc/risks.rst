@@ -1,0 +1,83 @@
+Settled risks
+=============
+
+Two risks of the architecture were settled on kd_dyn_inv_1 and kd_dyn_buf_1. The runs named here
+are ``signoff run`` on the project as committed, unless a probe copy is named.
+
+LVS keeps C_S
+-------------
+
+C_S is an sg13_lv_pmos whose source, drain and well are all on VDD, so an LVS flow that drops shorted
+dummy devices could drop it and leave the swing unchecked. It does not. The lvs check matches 9
+devices in each cell, C_S among them, and reports its size with the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Run
+     - Result
+   * - Cells as drawn
+     - ``signoff run --only lvs``
+     - pass, 9 devices and 7 ports match in both cells
+   * - C_S gate cut in the layout only
+     - probe copy with the layout half of ``tests/faults/cs_cut.patch`` applied, ``--only lvs``
+     - fail in both cells: the C_S gate is an unmatched net of the layout, and the schematic's CS
+       net is left without its pmos gate
+   * - C_S gate cut in schematic and layout
+     - the planted fault ``cs_cut`` in the faults check
+     - LVS passes, as expected for a consistent cut, and the swing row ``n_low_slow_inv_q`` fails
+       at 0.80 to 0.96 V against 0.30 V
+
+The fault stays in the faults check, so a later change to the extraction or the generator that
+loses C_S is caught by the swing rows.
+
+Reduced-swing outputs
+---------------------
+
+An N-type output falls only to its low level, from 0.17 V to 0.33 V depending on corner and load, and
+never to VSS.
+
+``levels`` in ``signoff/keldyn.toml`` gives each output's highest 0 and lowest 1, and the logic check
+judges every simulated step against them. The cells pass with Q and Q_N at [0.40 V, VDD − 0.05 V],
+the looser limit of the interface budget. In a probe copy whose levels asked for a low level of at
+most 0.10 V, the logic check failed 12 of 13 items with unloaded lows of 0.148 V to 0.175 V, so the
+levels are judged, not only read. The logic check runs the cells without the stated load, so the
+corner-by-corner limits stay in the swing rows of ``signoff/keldyn.limits.toml``.
+
+The kit's Liberty measures slews between 20 % and 80 % of VDD. At the maximum load of the swing rows,
+20 % of VDD lies below the N low level at every corner, so those slews cannot be measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N low level at 6 fF extra load
+     - 20 % of VDD
+     - 30 % of VDD
+   * - slow_1p08V_125C
+     - 0.276 V
+     - 0.216 V
+     - 0.324 V
+   * - typ_1p20V_25C
+     - 0.299 V
+     - 0.240 V
+     - 0.360 V
+   * - fast_1p32V_m40C
+     - 0.328 V
+     - 0.264 V
+     - 0.396 V
+
+The N-type Liberty will therefore use library slew thresholds of 30 % and 70 % with delays at 50 %,
+which lie inside the N swing at every corner with 48 mV to spare at slow. In a probe copy with a
+one-point Liberty at 30 % and 70 %, OpenSTA read the library with no complaint and Yosys read it,
+and signoff's liberty check passed its OpenSTA, Yosys, conditions and pin items. The arcs check
+could not yet measure a delay, because the CLK arcs of a precharged cell need an input sequence
+(``vectors``) that the characteriser must give. The manual of signoff states that arcs are measured
+at the library's thresholds, and whether they are is settled when the first Liberty is committed.
+
+P-type outputs rise only a few hundred millivolts, so no library-wide threshold in percent of VDD
+lies inside their swing. OpenSTA accepted a per-pin ``output_signal_level`` with its own
+``voltage_map`` without complaint, but the probe gave no evidence that the level is used. Where
+signoff cannot judge a reduced-swing P pin, the item stays pending with a reason that starts with
+'tool:', and an own bench compares the Liberty arc with ngspice at that pin's mid-swing.

@@ -1,0 +1,72 @@
+# Review cases: each run against a hand calculation or an expected sense
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "review"
+
+
+def spice_folder(tmp_path):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    return tmp_path
+
+
+def ngspice(deck, folder):
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=300)
+    values = dict((name, float(value)) for name, value in
+                  re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M))
+    print(result.stdout[-400:])
+    return values
+
+
+def test_static_output_charge_against_cv(tmp_path):
+    folder = spice_folder(tmp_path)
+    deck = folder / "case.sp"
+    shutil.copy(CASES / "static_output_charge.sp", deck)
+    values = ngspice(deck, folder)
+
+    # The rising cycle draws at least C V and less than twice that; holding draws almost nothing
+    c_v = 10e-15 * 1.2
+    assert c_v <= -values["q_rise"] < 2 * c_v
+    assert abs(values["q_hold"]) < 0.01 * c_v
+
+
+def test_pstage_cold_is_weaker(tmp_path):
+    subprocess.run(["signoff", "extract", "signoff/keldyn.toml", "kd_dyn_inv_1"], cwd=ROOT, check=True,
+                   timeout=300)
+    folder = spice_folder(tmp_path)
+    text = (CASES / "pstage_cold.sp").read_text()
+    text = text.replace("../../../build/extracted/", str(ROOT / "build" / "extracted") + "/")
+    differences = {}
+    for temp in (125, -40):
+        deck = folder / f"case_{temp}.sp"
+        deck.write_text(re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M))
+        values = ngspice(deck, folder)
+        differences[temp] = min(values["p_diff4"], values["p_diff5"])
+
+    # Both flips evaluate the right way, and cold leaves the smaller difference
+    assert differences[125] > 0 and differences[-40] > 0
+    assert differences[-40] < differences[125]
+
+
+def test_hold_falling_slack_by_hand():
+    result = subprocess.run(["sta", "-no_init", "-exit", "tests/cases/review/hold_falling.tcl"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout[-1500:])
+    assert result.returncode == 0
+    slacks = [float(value) for value in re.findall(r"^\s*(-?\d+\.\d+)\s+slack", result.stdout, re.M)]
+    arrival = re.search(r"^\s+\S+\s+(\d+\.\d+)\s+v u1/A", result.stdout, re.M)
+    assert len(slacks) == 2 and arrival
+
+    # Hold is taken at the falling edge 1 ns before the launch: slack = arrival - (1.00 + 0.05)
+    assert slacks[0] == pytest.approx(float(arrival[1]) - 1.05, abs=0.006)
+    assert slacks[0] > 0 and slacks[1] > 0
