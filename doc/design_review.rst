@@ -246,7 +246,8 @@ the shortest simulation that shows it, and the table gives what that run printed
      - A hold check to the rising CLK edge on every CMOS-driven input, as long as the longest
        permitted high time. The case must then report a violation, and the same netlist with the
        macro is added.
-     - Not built yet, with the Liberty (``todo:check:hold_rising``).
+     - Not built yet, with the Liberty and the SDC. Finding C6 below replaced the fix
+       (``todo:check:hold_after_launch``).
    * - S3
      - Routed load raises the N low level, and nothing limited that load
      - The N low level comes from charge sharing, so extra load moves the level as well as the
@@ -274,3 +275,129 @@ the shortest simulation that shows it, and the table gives what that run printed
      - Slow swing rows at ``temp = [-40, 125]`` (built). P parts not built yet
        (``todo:cell:kd_dyp_inv_1``, ``todo:spec:p_levels``, ``todo:bench:history``,
        ``todo:bench:nora``, ``todo:bench:fmax``, ``todo:bench:lane``).
+
+Review of the changes made with the first cells
+-----------------------------------------------
+
+Building kd_dyn_inv_1 and kd_dyn_buf_1 changed the interface budget: the N low level must also hold
+with 6 fF of routed load beyond the stated one, the planned P-type input is sg13_lv_pmos of 2 µm in
+two fingers, the slow rows also run at −40 °C, each corner has its rated clock, and C_S grew to
+3.82 µm². A fresh reviewer, given only the requirements, the architecture and these changes, looked
+for faults. Its runs used the extracted inverter and a schematic P stage, with decks that were not
+kept in the project. Where a finding was acted on, the run that shows the fix is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Unequal loads on Q and Q_N make the charge depend on the data
+     - max_capacitance is checked pin by pin, so 0 fF extra on Q and 6 fF on Q_N both pass, and the
+       charge per period then alternates between 9.6 and 20.2 fC at slow. Each fF of difference
+       moves the charge by about 2 fC.
+     - high
+     - The routed check bounds the load difference of a pair and its coupling, and the supply bench
+       gets an unequal-load case.
+     - Not built yet (``todo:check:routed_load``, ``todo:bench:supply``).
+   * - C2
+     - The cell's own layout made the charge depend on the data
+     - Q_N ran beside the CLK pin stripe (0.16 fF) and Q beside the CLK_B strip (0.14 fF), so the
+       charge per period differed by 0.8 to 1.0 fC between the two data values with equal loads,
+       and the held levels by 55 mV.
+     - medium
+     - The CLK pin moved to the right edge and the clock inverter turned round, so the quiet VSS
+       strip lies beside Q and nothing beside Q_N. The couplings are now 0.03 fF and below, the
+       spread 0.002 fC and the low levels of Q and Q_N within 0.6 mV. A spread row of ±0.1 fC was
+       added, with a planted fault that turns the inverter back.
+     - Rows ``n_charge_spread_inv`` and ``n_charge_spread_buf`` on ``benches/supply.sp`` at every
+       corner, and the fault ``clock_beside_q`` (caught at 0.17 to 0.23 fC).
+   * - C3
+     - The held high level can fail under loads that pass max_capacitance
+     - The output that does not evaluate dropped 23 to 34 mV under one real P stage, 50 to 74 mV
+       under two P stages with 3.5 fF each, and 142 to 218 mV with 2 fF of its load as coupling to
+       the other output, against the limit of VDD − 0.05 V that the held rows borrow from the
+       precharged level. The stand-in load, a P gate tied to VDD, cannot show it.
+     - medium
+     - Load the held rows with the real P input, fan-out 2 and coupling once the P cell exists, then
+       restate the held limit from what the P cells tolerate or limit the coupling in the routed
+       check.
+     - Not built yet (``todo:spec:n_held_real_load``, ``todo:check:routed_load``).
+   * - C4
+     - The P stage must be sized and tested at the N limit, not the unloaded N level
+     - At slow cold the P difference fell from 0.29 V with an unloaded N driver to 0.22 V with 6 fF
+       extra and 0.17 V with the N low level at its 0.30 V limit.
+     - high
+     - Size the P C_S at slow cold against an N low level of 0.30 V, and run the P benches with the
+       N outputs at their maximum load.
+     - Not built yet (``todo:cell:kd_dyp_inv_1``, ``todo:spec:p_levels``).
+   * - C5
+     - No Liberty covers slow cold
+     - At maximum load the P arc to a 0.2 V difference took 0.51 ns at 125 °C and 1.30 ns at −40 °C,
+       while static timing at the slow corner reads only 125 °C tables.
+     - high
+     - The slow tables of the project's cells are the worse of 125 °C and −40 °C.
+     - Not built yet (``todo:view:liberty``).
+   * - C6
+     - A rated clock per corner breaks any fixed hold-to-rising value
+     - A hold_rising of 1.0 ns passes an input that arrives 1.2 ns after the rising edge of a 4 ns
+       clock, in the middle of evaluation, and 2.0 ns flags every correct input at 500 MHz.
+     - high
+     - Keep hold_falling in Liberty and move the check to the falling edge after the launch with
+       ``set_multicycle_path -hold -1`` on the CMOS inputs of the project's cells, which follows the
+       period. This replaces the hold-to-rising fix of S2.
+     - ``tests/cases/review/hold_multicycle.tcl`` and its test: with the line the flop case fails
+       at −0.88 ns. The SDC of block and macro is not built yet (``todo:check:hold_after_launch``).
+   * - C7
+     - Slew thresholds of 30 % and 70 % clash with the 0.40 V limit
+     - 30 % of VDD is 0.36 V at typical and 0.396 V at fast, below the 0.40 V that a cell may reach,
+       and today's cells clear it by only 53 to 74 mV, in the settling tail, where the slew grows
+       3.2 times for 1.6 times the load.
+     - medium
+     - Set the lower slew threshold of each corner's N Liberty inside the swing with room at the
+       limit, and characterise P inputs with an N cell as the driver.
+     - Not built yet (``todo:view:liberty``); the settled-risks page records the change.
+   * - C8
+     - OpenSTA has no per-pin thresholds and rescales slews between libraries
+     - OpenSTA ignores ``output_signal_level``, and where driver and load libraries differ it
+       converts slews linearly, so a P-style library driving a 20 % to 80 % pin added 0.80 ns of
+       delay. P outputs never reach 30 % of VDD.
+     - high
+     - P cells and dr2cmos go into a Liberty with thresholds inside the P swing, so that no P output
+       net crosses libraries, or the N-P-dr2cmos chain is timed as one model.
+     - Not built yet (``todo:view:liberty``).
+   * - C9
+     - The flow would buffer an N-to-P net
+     - repair_design buffers any net over max_capacitance or max_transition, which would put a kit
+       buffer on a precharged net, and the routed check would only fail it afterwards.
+     - medium
+     - N-to-P nets are dont_touch in the flow, and each N cell is placed beside its P cell.
+     - Not built yet (``todo:block``).
+   * - C10
+     - The slow margin at maximum load is small
+     - The slow low level was 0.271 V at 6 fF extra, 29 mV from the limit, and the corner's cap
+       setting does not change the wiring extraction, so 10 % more wiring capacitance is not seen.
+     - low
+     - The low rows also run at 7 fF extra, which stands for the maximum with about 10 % more
+       wiring.
+     - Low rows at ``cextra = 7e-15``: 0.284 V at slow, 0.337 V at fast.
+   * - C11
+     - "P-pair gate plus 8 fF" must be one number
+     - A P input characterised below the stand-in gate would let more wiring through than the rows
+       tested.
+     - low
+     - max_capacitance is one number per corner, and every P data input must be at or below the
+       stand-in gate.
+     - Not built yet (``todo:spec:max_capacitance``).
+   * - C12
+     - C_S returns charge to VDD in every evaluation
+     - C_S returns 8.9 to 16.9 fC to VDD in evaluation against 22 to 38 fC drawn in precharge, so
+       the supply current changes sign twice a cycle.
+     - low
+     - The supply bench reports this exchange on its own, beside the peak current on each edge.
+     - Not built yet (``todo:bench:supply``).

@@ -59,9 +59,11 @@ Devices
      - gate on CS; source, drain and well on VDD, in inversion over the whole swing
 
 The cell is 11 sites (5.28 µm) wide. The lower half holds the input pair with the two M1 fingers
-between its halves, the precharge pair above them on the same clock gates, and the clock inverter to
-the right. The clock runs to all its gates on one poly line under the VDD rail. The upper half holds
-M2 and C_S, whose four fingers fill the PMOS row. CS and CLK_B cross the VDD rail on Metal2.
+between its halves, the precharge pair above them on the same clock gates, the clock inverter to the
+right and the CLK pin at the right edge. The clock runs to all its gates on one poly line under the
+VDD rail. The inverter's source strip lies beside Q and no wire beside Q_N, so that neither output
+runs next to a clock wire. The upper half holds M2 and C_S, whose four fingers fill the PMOS row.
+CS and CLK_B cross the VDD rail on Metal2.
 
 Sizing
 ------
@@ -89,23 +91,28 @@ the clock edge, at each corner's rated clock (500 MHz at typical and fast, 250 M
      - Low level, 6 fF more
      - Limit
    * - slow_1p08V_125C
-     - 0.186 V to 0.192 V
-     - 0.271 V to 0.276 V
+     - 0.186 V
+     - 0.271 V
      - 0.30 V
    * - slow at −40 °C
-     - 0.174 V to 0.180 V
-     - 0.258 V to 0.263 V
+     - 0.174 V
+     - 0.258 V
      - 0.30 V
    * - typ_1p20V_25C
-     - 0.203 V to 0.209 V
-     - 0.294 V to 0.299 V
+     - 0.203 V
+     - 0.294 V
      - 0.40 V
    * - fast_1p32V_m40C
-     - 0.225 V to 0.231 V
-     - 0.322 V to 0.328 V
+     - 0.225 V
+     - 0.322 V
      - 0.40 V
 
+Q and Q_N reach the same level within 0.7 mV, and the table gives the higher of the two.
+
 The precharged high level is within 1 mV of VDD at every corner. During evaluation the output that
-does not discharge sits up to 0.06 V above VDD on Q_N and within 5 mV of VDD on Q, because Q_N runs
-beside the CLK pin stripe (0.16 fF of coupling in the extracted netlist) and Q beside the CLK_B strip
-(0.14 fF). The supply bench will show whether this makes the charge per cycle depend on the data.
+does not discharge sits 9 to 29 mV above VDD, lifted by the clock through the precharge devices. In
+the extracted netlist no output couples more than 0.03 fF to CLK or CLK_B.
+
+The supply bench draws 13.5 fC per period at slow, 14.9 fC at typical and 16.5 fC at fast with the
+stated load, and 17.5 fC to 21.5 fC at 6 fF more. The charge for A = 1 and A = 0 differs by
+0.002 fC at every corner, against a limit of ±0.1 fC.

@@ -27,7 +27,7 @@ devices in each cell, C_S among them, and reports its size with the others.
    * - C_S gate cut in schematic and layout
      - the planted fault ``cs_cut`` in the faults check
      - LVS passes, as expected for a consistent cut, and the swing row ``n_low_slow_inv_q`` fails
-       at 0.80 to 0.96 V against 0.30 V
+       at 0.78 to 0.96 V against 0.30 V
 
 The fault stays in the faults check, so a later change to the extraction or the generator that
 loses C_S is caught by the swing rows.
@@ -56,28 +56,35 @@ The kit's Liberty measures slews between 20 % and 80 % of VDD. At the maximum lo
      - 20 % of VDD
      - 30 % of VDD
    * - slow_1p08V_125C
-     - 0.276 V
+     - 0.271 V
      - 0.216 V
      - 0.324 V
    * - typ_1p20V_25C
-     - 0.299 V
+     - 0.294 V
      - 0.240 V
      - 0.360 V
    * - fast_1p32V_m40C
-     - 0.328 V
+     - 0.322 V
      - 0.264 V
      - 0.396 V
 
-The N-type Liberty will therefore use library slew thresholds of 30 % and 70 % with delays at 50 %,
-which lie inside the N swing at every corner with 48 mV to spare at slow. In a probe copy with a
-one-point Liberty at 30 % and 70 %, OpenSTA read the library with no complaint and Yosys read it,
-and signoff's liberty check passed its OpenSTA, Yosys, conditions and pin items. The arcs check
-could not yet measure a delay, because the CLK arcs of a precharged cell need an input sequence
-(``vectors``) that the characteriser must give. The manual of signoff states that arcs are measured
-at the library's thresholds, and whether they are is settled when the first Liberty is committed.
+The N-type Liberty therefore needs slew thresholds inside the N swing. A first proposal of 30 % and
+70 % fails the review of the changes (finding C7 of the design review): 30 % of VDD is 0.36 V at
+typical and 0.396 V at fast, below the 0.40 V that a cell may reach, and today's cells clear it by
+only 53 to 74 mV in the settling tail. Each corner's Liberty will set its lower threshold inside the
+swing with room at that corner's limit. In a probe copy with a one-point Liberty at 30 % and 70 %,
+OpenSTA read the library with no complaint and Yosys read it, and signoff's liberty check passed its
+OpenSTA, Yosys, conditions and pin items. The arcs check could not yet measure a delay, because the
+CLK arcs of a precharged cell need an input sequence (``vectors``) that the characteriser must give.
+The manual of signoff states that arcs are measured at the library's thresholds, and whether they
+are is settled when the first Liberty is committed.
 
 P-type outputs rise only a few hundred millivolts, so no library-wide threshold in percent of VDD
-lies inside their swing. OpenSTA accepted a per-pin ``output_signal_level`` with its own
-``voltage_map`` without complaint, but the probe gave no evidence that the level is used. Where
-signoff cannot judge a reduced-swing P pin, the item stays pending with a reason that starts with
-'tool:', and an own bench compares the Liberty arc with ngspice at that pin's mid-swing.
+that also suits the kit's cells lies inside their swing. OpenSTA accepted a per-pin
+``output_signal_level`` with its own ``voltage_map`` without complaint, and the review of the changes
+found that OpenSTA ignores it and rescales slews linearly where the driving and the loaded pin come
+from libraries with different thresholds (finding C8). The P cells and dr2cmos will therefore sit in
+a Liberty of their own with thresholds inside the P swing, so that no P output net crosses
+libraries. Where signoff cannot judge a reduced-swing P pin, the item stays pending with a reason
+that starts with 'tool:', and an own bench compares the Liberty arc with ngspice at that pin's
+mid-swing.

@@ -51,10 +51,9 @@ def build(name, rules, left_input, right_input):
     stripe_low = snap(channel_y + strip + m1_space)
 
     # Output columns, input gates and the clock pin sit on Metal2 tracks
-    x_clock = template.TRACK_X
     out_clear = snap(template.TRACK_X - to_contact)
     middle = snap((4 * template.TRACK_X - 4 * to_contact - 2 * clear) / 2 - to_contact)
-    x_qn = snap(template.TRACK_X * math.ceil((x_clock + 2 * strip + m1_space) / template.TRACK_X))
+    x_qn = template.TRACK_X
 
     # Lower half: input pair and the two evaluate fingers, precharge pair above
     pair_low = g.nmos_high - PAIR_WIDTH
@@ -70,21 +69,24 @@ def build(name, rules, left_input, right_input):
         "Q_N", ("CLK", LENGTH), ("VDD", middle, middle), ("CLK", LENGTH), "Q"])
     pcolumn = {index: x for index, (net, x) in precharge.columns.items()}
 
-    # Clock inverter to the right of the pair, sharing one gate line
+    # Clock inverter to the right of the pair, its quiet source beside Q, and the CLK pin
+    # beyond it, so that neither output runs next to a clock wire
     inverter_start = pair.activ[2] + rules["Act.b"]
     inverter_n = mos_row(lower, inverter_start, g.nmos_high - CLOCK_N_WIDTH, CLOCK_N_WIDTH, [
-        "CLK_B", ("CLK", LENGTH), "VSS"])
+        "VSS", ("CLK", LENGTH), "CLK_B"])
     inverter_p = mos_row(lower, inverter_start, g.pmos_low, CLOCK_P_WIDTH, [
-        "CLK_B", ("CLK", LENGTH), "VDD"])
-    x_clock_b, x_inverter = inverter_n.columns[0][1], inverter_n.gates[1][1]
-    x_vss = inverter_n.columns[2][1]
+        "VDD", ("CLK", LENGTH), "CLK_B"])
+    x_clock_b, x_inverter = inverter_n.columns[2][1], inverter_n.gates[1][1]
+    x_vss = inverter_n.columns[0][1]
+    x_clock = snap(template.TRACK_X * math.ceil((x_clock_b + 2 * strip + m1_space) / template.TRACK_X))
     assert inverter_p.activ[2] <= width - rules["pSD.c"]
+    assert x_clock + pad_cap <= width - m1_space / 2
 
     # Clock gates run through both rows to a poly line under the VDD rail
     line_low = clock_y - LENGTH / 2
     for x, low in ((gate[3], pair_low), (gate[5], pair_low), (x_inverter, g.nmos_high - CLOCK_N_WIDTH)):
         lower.box("GatPoly", x - LENGTH / 2, low, x + LENGTH / 2, line_low + LENGTH)
-    lower.box("GatPoly", x_clock, line_low, x_inverter + LENGTH / 2, line_low + LENGTH)
+    lower.box("GatPoly", gate[3] - LENGTH / 2, line_low, x_clock, line_low + LENGTH)
     poly_contact(lower, x_clock, clock_y, along="x")
     lower.box("Metal1", x_clock - strip, stripe_low, x_clock + strip, clock_y + half_cont)
 
@@ -110,9 +112,9 @@ def build(name, rules, left_input, right_input):
 
     # Sources to the rails, CLK_B down through the gap
     lower.box("Metal1", pcolumn[2] - strip, precharge.strips[2][1], pcolumn[2] + strip, template.MIDDLE)
-    lower.box("Metal1", x_vss - strip, 0, x_vss + strip, inverter_n.strips[2][3])
-    lower.box("Metal1", x_vss - strip, inverter_p.strips[2][1], x_vss + strip, template.MIDDLE)
-    lower.box("Metal1", x_clock_b - strip, inverter_n.strips[0][1], x_clock_b + strip, inverter_p.strips[0][3])
+    lower.box("Metal1", x_vss - strip, 0, x_vss + strip, inverter_n.strips[0][3])
+    lower.box("Metal1", x_vss - strip, inverter_p.strips[0][1], x_vss + strip, template.MIDDLE)
+    lower.box("Metal1", x_clock_b - strip, inverter_n.strips[2][1], x_clock_b + strip, inverter_p.strips[2][3])
 
     # Upper half: C_S reset, its gate reached from the CLK_B strap along the VSS side
     vss_clear = snap(strip + m1_space + pad_cap - to_contact)
@@ -147,7 +149,7 @@ def build(name, rules, left_input, right_input):
     # Straps across the VDD rail for CLK_B and the C_S node
     via_cap = rules["V1.a"] / 2 + rules["V1.c1"]
     strap = rules["Mn.a"] / 2
-    clock_b_via = inverter_p.strips[0][3] - via_cap
+    clock_b_via = inverter_p.strips[2][3] - via_cap
     via1(lower, x_clock_b, clock_b_via)
     via1(upper, x_clock_b, channel_y, along="x")
     lower.box("Metal2", x_clock_b - strap, clock_b_via, x_clock_b + strap, template.HEIGHT - channel_y)
