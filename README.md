@@ -13,8 +13,8 @@ middle) and are placed beside sg13g2_stdcell in rows made with `-additional_site
 
 | Cell | Evaluation (CLK = 1) | Precharge (CLK = 0) | Size |
 |---|---|---|---|
-| kd_dyn_inv_1 | Q = !A, Q_N = !A_N | Q = Q_N = 1 | 5.76 um by 7.56 um |
-| kd_dyn_buf_1 | Q = A, Q_N = A_N | Q = Q_N = 1 | 5.76 um by 7.56 um |
+| kd_dyn_inv_1 | Q = !A, Q_N = !A_N | Q = Q_N = 1 | 5.28 um by 7.56 um |
+| kd_dyn_buf_1 | Q = A, Q_N = A_N | Q = Q_N = 1 | 5.28 um by 7.56 um |
 
 Every signal is a differential pair (A and A_N, Q and Q_N), and each cell has one clock pin CLK.
 CLK_B is made inside the cell. The inputs must be complementary and must not change while CLK is
