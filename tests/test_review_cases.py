@@ -58,29 +58,31 @@ def test_pstage_cold_is_weaker(tmp_path):
     assert differences[-40] < differences[125]
 
 
-def test_hold_falling_slack_by_hand():
-    result = subprocess.run(["sta", "-no_init", "-exit", "tests/cases/review/hold_falling.tcl"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
+def sta_slacks(script):
+    """Slacks that OpenSTA reports for a hold case, and the arrival time at u1/A."""
+    result = subprocess.run(["sta", "-no_init", "-exit", script], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300)
     print(result.stdout[-1500:])
     assert result.returncode == 0
     slacks = [float(value) for value in re.findall(r"^\s*(-?\d+\.\d+)\s+slack", result.stdout, re.M)]
     arrival = re.search(r"^\s+\S+\s+(\d+\.\d+)\s+v u1/A", result.stdout, re.M)
-    assert len(slacks) == 2 and arrival
+    assert arrival
+    return slacks, float(arrival[1])
+
+
+def test_hold_falling_slack_by_hand():
+    slacks, arrival = sta_slacks("tests/cases/review/hold_falling.tcl")
+    assert len(slacks) == 2
 
     # Hold is taken at the falling edge 1 ns before the launch: slack = arrival - (1.00 + 0.05)
-    assert slacks[0] == pytest.approx(float(arrival[1]) - 1.05, abs=0.006)
+    assert slacks[0] == pytest.approx(arrival - 1.05, abs=0.006)
     assert slacks[0] > 0 and slacks[1] > 0
 
 
 def test_hold_multicycle_flags_the_flop():
-    result = subprocess.run(["sta", "-no_init", "-exit", "tests/cases/review/hold_multicycle.tcl"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
-    print(result.stdout[-1500:])
-    assert result.returncode == 0
-    slacks = [float(value) for value in re.findall(r"^\s*(-?\d+\.\d+)\s+slack", result.stdout, re.M)]
-    arrival = re.search(r"^\s+\S+\s+(\d+\.\d+)\s+v u1/A", result.stdout, re.M)
-    assert len(slacks) == 1 and arrival
+    slacks, arrival = sta_slacks("tests/cases/review/hold_multicycle.tcl")
+    assert len(slacks) == 1
 
     # Hold is taken at the falling edge after the launch: slack = arrival - (3.00 + 0.05)
-    assert slacks[0] == pytest.approx(float(arrival[1]) - 3.05, abs=0.006)
+    assert slacks[0] == pytest.approx(arrival - 3.05, abs=0.006)
     assert slacks[0] < 0
