@@ -24,10 +24,6 @@ class Canvas:
         number, datatype = self.rules.layer(layer)
         self.cell.add(gdstk.Label(text, (self.rules.snap(x), self.rules.snap(y)), layer=number, texttype=datatype))
 
-    def shapes(self, layer):
-        number, datatype = self.rules.layer(layer)
-        return [p for p in self.cell.polygons if p.layer == number and p.datatype == datatype]
-
 
 def contact_count(rules, length):
     """Contacts that fit in a line of this length, with Activ or poly enclosure on both ends."""
@@ -98,8 +94,8 @@ def mos_row(canvas, x, y0, width, pattern, contacts_at=None):
     """A row of transistors on one Activ strip, left to right from x.
 
     pattern alternates diffusion and gate entries, starting and ending on diffusion.
-    A diffusion entry is a net name for a contacted column, None for an uncontacted
-    one between series gates, or (name, before, after) to widen the column on each side.
+    A diffusion entry is a net name for a contacted column, or (name, before, after) to
+    widen the column on each side.
     A gate entry is (name, length). Columns and gates are keyed by position index.
     contacts_at maps a diffusion index to (count, side), with side 'low' or 'high', to
     put fewer contacts at one end of the column.
@@ -112,10 +108,6 @@ def mos_row(canvas, x, y0, width, pattern, contacts_at=None):
     for index, entry in enumerate(pattern):
         if index % 2 == 0:
             name, wide_before, wide_after = entry if isinstance(entry, tuple) else (entry, 0.0, 0.0)
-            edge = index in (0, len(pattern) - 1)
-            if name is None:
-                cursor += rules["Gat.b"] if not edge else rules["Act.c"]
-                continue
             before = rules["Cnt.c"] if index == 0 else rules["Cnt.f"] + wide_before
             after = rules["Cnt.c"] if index == len(pattern) - 1 else rules["Cnt.f"] + wide_after
             centre = cursor + before + half
@@ -133,12 +125,10 @@ def mos_row(canvas, x, y0, width, pattern, contacts_at=None):
 
     # Contact columns with their Metal1 strips
     for index, (name, centre) in row.columns.items():
-        low, high = y0, y0 + width
+        low, high, count = y0, y0 + width, None
         if index in contacts_at:
             count, side = contacts_at[index]
             span = 2 * rules["Cnt.c"] + rules["Cnt.a"] + (count - 1) * (rules["Cnt.a"] + rules["Cnt.b"])
             low, high = (y0, y0 + span) if side == "low" else (y0 + width - span, y0 + width)
-            row.strips[index] = contact_strip(canvas, centre, low, high, count)
-        else:
-            row.strips[index] = contact_strip(canvas, centre, low, high)
+        row.strips[index] = contact_strip(canvas, centre, low, high, count)
     return row

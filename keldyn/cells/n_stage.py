@@ -42,7 +42,6 @@ def build(name, rules, left_input, right_input):
     # Spacings that keep pads and pin stripes clear of the contact strips
     to_contact = LENGTH / 2 + rules["Cnt.f"] + half_cont
     clear = snap(2 * strip + m1_space - to_contact)
-    pad_clear = snap(strip + m1_space + pad_cap - to_contact)
 
     # Pad heights: inputs in the gap, the clock under the VDD rail, the reset gate over the VSS rail
     gap_y = snap(g.nmos_high + rules["Cnt.e"] + half_cont)
