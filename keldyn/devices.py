@@ -132,3 +132,11 @@ def mos_row(canvas, x, y0, width, pattern, contacts_at=None):
             low, high = (y0, y0 + span) if side == "low" else (y0 + width - span, y0 + width)
         row.strips[index] = contact_strip(canvas, centre, low, high, count)
     return row
+
+
+def mos_cap(canvas, x, y0, width, length, fingers, gate, terminal):
+    """A MOS capacitor: gate fingers between diffusion columns that all belong to one terminal."""
+    pattern = [terminal]
+    for _ in range(fingers):
+        pattern += [(gate, length), terminal]
+    return mos_row(canvas, x, y0, width, pattern)

@@ -3,7 +3,7 @@
 import math
 
 from keldyn import template
-from keldyn.devices import mos_row, poly_contact, via1
+from keldyn.devices import mos_cap, mos_row, poly_contact, via1
 
 # Device sizes in um, matched by the schematics in cells/
 PAIR_WIDTH = 0.96
@@ -131,10 +131,7 @@ def build(name, rules, left_input, right_input):
 
     # C_S fills the upper PMOS row; its gates meet under the Activ at the CS pad
     length = cap_length(rules, width)
-    fingers = ["VDD"]
-    for _ in range(CAP_FINGERS):
-        fingers += [("CS", length), "VDD"]
-    cap = mos_row(upper, rules["pSD.c"], g.pmos_low, CAP_WIDTH, fingers)
+    cap = mos_cap(upper, rules["pSD.c"], g.pmos_low, CAP_WIDTH, length, CAP_FINGERS, "CS", "VDD")
     bar_low = g.nmos_high + rules["Gat.c"] + rules["Gat.b"]
     assert bar_low + LENGTH <= g.pmos_low - rules["Gat.d"]
     first, last = cap.gates[1][1] - length / 2, cap.gates[2 * CAP_FINGERS - 1][1] + length / 2
