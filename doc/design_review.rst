@@ -315,7 +315,7 @@ kept in the project. Where a finding was acted on, the run that shows the fix is
        strip lies beside Q and nothing beside Q_N. The couplings are now 0.03 fF and below, the
        spread 0.002 fC and the low levels of Q and Q_N within 0.6 mV. A spread row of ±0.1 fC was
        added, with a planted fault that turns the inverter back.
-     - Rows ``n_charge_spread_inv`` and ``n_charge_spread_buf`` on ``benches/supply.sp`` at every
+     - Rows ``n_charge_spread_inv`` and ``n_charge_spread_buf`` on ``benches/swing.sp`` at every
        corner, and the fault ``clock_beside_q`` (caught at 0.17 to 0.23 fC).
    * - C3
      - The held high level can fail under loads that pass max_capacitance

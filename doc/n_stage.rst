@@ -113,6 +113,6 @@ The precharged high level is within 1 mV of VDD at every corner. During evaluati
 does not discharge sits 9 to 29 mV above VDD, lifted by the clock through the precharge devices. In
 the extracted netlist no output couples more than 0.03 fF to CLK or CLK_B.
 
-The supply bench draws 13.5 fC per period at slow, 14.9 fC at typical and 16.5 fC at fast with the
+The swing bench draws 13.5 fC per period at slow, 14.9 fC at typical and 16.5 fC at fast with the
 stated load, and 17.5 fC to 21.5 fC at 6 fF more. The charge for A = 1 and A = 0 differs by
 0.002 fC at every corner, against a limit of ±0.1 fC.
