@@ -3,9 +3,12 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := kd_dyn_inv_1 kd_dyn_buf_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+WORKERS ?= $(shell nproc)
 SOURCES := $(wildcard keldyn/*.py keldyn/cells/*.py) layout/rules.toml
+CHARACTERISER := $(wildcard keldyn/characterize/*.py) signoff/keldyn.limits.toml
 
-all: views
+all: views liberty verilog
 
 # Python packages the generators import, in a venv under build/
 $(VENV)/ready: requirements.txt
@@ -14,18 +17,40 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Layouts and LEF abstracts under build/
-views: $(VENV)/ready $(SOURCES)
+build/gds/ready: $(VENV)/ready $(SOURCES)
 	$(PYTHON) -m keldyn.build $(CELLS)
+	touch $@
 
-# Copy the rebuilt abstracts over the committed ones
-update: views
+# Netlists with parasitics, the ones that signoff simulates
+build/extracted/ready: build/gds/ready $(CELLS:%=cells/%.cdl)
+	signoff extract signoff/keldyn.toml $(CELLS)
+	touch $@
+
+# Liberty of every corner under build/lib
+build/lib/ready: build/extracted/ready $(CHARACTERISER)
+	$(PYTHON) -m keldyn.characterize $(CELLS) --workers $(WORKERS)
+	touch $@
+
+# Verilog models with specify blocks from the typical Liberty, under build/verilog
+build/verilog/ready: build/lib/ready keldyn/specify.py $(CELLS:%=cells/%.v)
+	$(PYTHON) -m keldyn.specify build/lib/keldyn_typ_1p20V_25C.lib $(CELLS:%=cells/%.v) --out build/verilog
+	touch $@
+
+views: build/gds/ready
+liberty: build/lib/ready
+verilog: build/verilog/ready
+
+# Copy the rebuilt abstracts, Liberty and Verilog models over the committed ones
+update: all
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib build/lib/keldyn_loads.csv lib/
+	cp build/verilog/*.v cells/
 
-test: views
+test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/keldyn.toml
 
 clean:
 	rm -rf build
 
-.PHONY: all views update test clean
+.PHONY: all views liberty verilog update test clean

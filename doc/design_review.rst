@@ -109,10 +109,12 @@ Findings
        and a hold check to the falling edge in Liberty. The first stage of
        the block and the macro is fed from latches that are transparent
        while CLK is low.
-     - The late_input case in tests/cases, an input that changes 0.3 ns into
-       evaluation and must show the double discharge. Not built yet
-       (``todo:bench:late_input``). Signoff's arcs check on setup and hold,
-       which runs once the Liberty arrives with the next step.
+     - ``tests/cases/late_input.sp`` and ``tests/test_late_input.py``: an input
+       that changes 0.3 ns into evaluation leaves both outputs of the
+       extracted kd_dyn_inv_1 below 0.40 V (0.084 V and 0.320 V at typical).
+       Signoff does not simulate the setup and hold of a precharged cell, so
+       ``tests/test_characterize.py`` runs one setup and one hold entry of the
+       typical Liberty at its value and 30 % short of it.
    * - R7
      - CI could not match the committed Liberty
      - CI characterised two corners on a coarser grid while three 5 by 5
@@ -122,9 +124,8 @@ Findings
      - CI characterises every committed corner on the committed grid. Cost
        is cut per point (one run per arc and input slew sweeps the loads),
        never by dropping points.
-     - Signoff's rebuilt check on ``lib/*.lib``. Not built yet, the Liberty
-       comes with the next step of milestone 0.1 and its row is in
-       ``signoff/pending``.
+     - Signoff's rebuilt check on ``lib/*.lib``, run in CI on the Liberty that
+       CI has just characterised on the committed 5 by 5 grid.
    * - R8
      - CI time was underestimated
      - Three corners with PSP devices at 1 to 2 s per deck, macro
@@ -246,8 +247,8 @@ the shortest simulation that shows it, and the table gives what that run printed
      - A hold check to the rising CLK edge on every CMOS-driven input, as long as the longest
        permitted high time. The case must then report a violation, and the same netlist with the
        macro is added.
-     - Not built yet, with the Liberty and the SDC. Finding C6 below replaced the fix
-       (``todo:check:hold_after_launch``).
+     - Finding C6 below replaced the fix. The hold cases now read the characterised typical
+       Liberty. The SDC of block and macro is not built yet (``todo:check:hold_after_launch``).
    * - S3
      - Routed load raises the N low level, and nothing limited that load
      - The N low level comes from charge sharing, so extra load moves the level as well as the
@@ -259,8 +260,10 @@ the shortest simulation that shows it, and the table gives what that run printed
        PMOS row), and every swing row now also runs with 6 fF of extra load on each output. With it
        the slow low level is 0.271 V, typical 0.294 V and fast 0.322 V. The Liberty will carry
        that load as max_capacitance, and the routed block will fail an N-to-P net that exceeds it.
-     - Swing rows at ``cextra = 6e-15`` in ``signoff/keldyn.limits.toml`` (built). Liberty and block
-       parts not built yet (``todo:spec:max_capacitance``, ``todo:check:routed_load``).
+     - Swing rows at ``cextra = 6e-15`` in ``signoff/keldyn.limits.toml``. Each corner's Liberty
+       carries max_capacitance on Q and Q_N, the largest load at which the low level meets its
+       limit, and ``tests/test_characterize.py`` runs the swing bench at slow at that load and just
+       past it. The block part is not built yet (``todo:check:routed_load``).
    * - S4
      - The weakest P-stage condition, slow and cold, was never simulated
      - ``tests/cases/review/pstage_cold.sp`` runs the extracted kd_dyn_inv_1 into a schematic
@@ -342,7 +345,10 @@ kept in the project. Where a finding was acted on, the run that shows the fix is
        while static timing at the slow corner reads only 125 °C tables.
      - high
      - The slow tables of the project's cells are the worse of 125 °C and −40 °C.
-     - Not built yet (``todo:view:liberty``).
+     - Built for the N cells: the characteriser runs the slow corner at both temperatures, and
+       ``tests/test_characterize.py`` checks one slow entry against ngspice at both. Signoff
+       simulates 125 °C only, so its slow delay and slew items stand in ``signoff/pending`` with a
+       reason that starts with 'tool:'. The P cells' Liberty is not built yet.
    * - C6
      - A rated clock per corner breaks any fixed hold-to-rising value
      - A hold_rising of 1.0 ns passes an input that arrives 1.2 ns after the rising edge of a 4 ns
@@ -351,8 +357,9 @@ kept in the project. Where a finding was acted on, the run that shows the fix is
      - Keep hold_falling in Liberty and move the check to the falling edge after the launch with
        ``set_multicycle_path -hold -1`` on the CMOS inputs of the project's cells, which follows the
        period. This replaces the hold-to-rising fix of S2.
-     - ``tests/cases/review/hold_multicycle.tcl`` and its test: with the line the flop case fails
-       at −0.88 ns. The SDC of block and macro is not built yet (``todo:check:hold_after_launch``).
+     - ``tests/cases/review/hold_multicycle.tcl`` and its test, on the committed typical Liberty:
+       with the line the flop case fails at −0.82 ns. The SDC of block and macro is not built yet
+       (``todo:check:hold_after_launch``).
    * - C7
      - Slew thresholds of 30 % and 70 % clash with the 0.40 V limit
      - 30 % of VDD is 0.36 V at typical and 0.396 V at fast, below the 0.40 V that a cell may reach,
@@ -361,7 +368,8 @@ kept in the project. Where a finding was acted on, the run that shows the fix is
      - medium
      - Set the lower slew threshold of each corner's N Liberty inside the swing with room at the
        limit, and characterise P inputs with an N cell as the driver.
-     - Not built yet (``todo:view:liberty``); the settled-risks page records the change.
+     - Built: the N Liberty measures slews between 45 % and 85 % of VDD, 0.14 V to 0.19 V above the
+       limit of each corner. P inputs are not built yet (``todo:view:liberty``).
    * - C8
      - OpenSTA has no per-pin thresholds and rescales slews between libraries
      - OpenSTA ignores ``output_signal_level``, and where driver and load libraries differ it

@@ -76,8 +76,16 @@ swing with room at that corner's limit. In a probe copy with a one-point Liberty
 OpenSTA read the library with no complaint and Yosys read it, and signoff's liberty check passed its
 OpenSTA, Yosys, conditions and pin items. The arcs check could not yet measure a delay, because the
 CLK arcs of a precharged cell need an input sequence (``vectors``) that the characteriser must give.
-The manual of signoff states that arcs are measured at the library's thresholds, and whether they
-are is settled when the first Liberty is committed.
+The manual of signoff states that arcs are measured at the library's thresholds.
+
+The first characterised Liberty settles both points. Each corner's library measures slews between
+45 % and 85 % of VDD and delays at 50 %, so the lower slew threshold lies 0.19 V above the 0.30 V
+limit at slow, 0.14 V above the 0.40 V limit at typical and 0.19 V above it at fast. Signoff's arcs
+check drives CLK with a straight ramp scaled to those thresholds (a 10 ps slew is a 25 ps edge),
+measures at them, and passes every delay, slew, capacitance and energy item of both cells at
+typical and fast. The CLK arcs of a precharged cell need no ``vectors``: signoff precharges, sets
+the inputs that the arc's ``when`` allows and raises CLK. It does not simulate the setup and hold of
+such a cell, which the project's own tests cover, as the characterisation page describes.
 
 P-type outputs rise only a few hundred millivolts, so no library-wide threshold in percent of VDD
 that also suits the kit's cells lies inside their swing. OpenSTA accepted a per-pin

@@ -13,8 +13,10 @@ CASES = ROOT / "tests" / "cases" / "review"
 
 
 def spice_folder(tmp_path):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+    # Hold ngspice to one thread ahead of the kit's own lines
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + kit_init.read_text())
     return tmp_path
 
 
@@ -59,30 +61,31 @@ def test_pstage_cold_is_weaker(tmp_path):
 
 
 def sta_slacks(script):
-    """Slacks that OpenSTA reports for a hold case, and the arrival time at u1/A."""
+    """Slacks that OpenSTA reports for a hold case, the arrival time at u1/A and the library hold times."""
     result = subprocess.run(["sta", "-no_init", "-exit", script], cwd=ROOT, capture_output=True, text=True,
                             timeout=300)
     print(result.stdout[-1500:])
     assert result.returncode == 0
     slacks = [float(value) for value in re.findall(r"^\s*(-?\d+\.\d+)\s+slack", result.stdout, re.M)]
+    holds = [float(value) for value in re.findall(r"^\s*(-?\d+\.\d+)\s+\S+\s+library hold time", result.stdout, re.M)]
     arrival = re.search(r"^\s+\S+\s+(\d+\.\d+)\s+v u1/A", result.stdout, re.M)
-    assert arrival
-    return slacks, float(arrival[1])
+    assert arrival and holds
+    return slacks, float(arrival[1]), holds[0]
 
 
 def test_hold_falling_slack_by_hand():
-    slacks, arrival = sta_slacks("tests/cases/review/hold_falling.tcl")
+    slacks, arrival, hold = sta_slacks("tests/cases/review/hold_falling.tcl")
     assert len(slacks) == 2
 
-    # Hold is taken at the falling edge 1 ns before the launch: slack = arrival - (1.00 + 0.05)
-    assert slacks[0] == pytest.approx(arrival - 1.05, abs=0.006)
+    # Hold is taken at the falling edge 1 ns before the launch: slack = arrival - (1.00 + hold)
+    assert slacks[0] == pytest.approx(arrival - (1.00 + hold), abs=0.016)
     assert slacks[0] > 0 and slacks[1] > 0
 
 
 def test_hold_multicycle_flags_the_flop():
-    slacks, arrival = sta_slacks("tests/cases/review/hold_multicycle.tcl")
+    slacks, arrival, hold = sta_slacks("tests/cases/review/hold_multicycle.tcl")
     assert len(slacks) == 1
 
-    # Hold is taken at the falling edge after the launch: slack = arrival - (3.00 + 0.05)
-    assert slacks[0] == pytest.approx(arrival - 3.05, abs=0.006)
+    # Hold is taken at the falling edge after the launch: slack = arrival - (3.00 + hold)
+    assert slacks[0] == pytest.approx(arrival - (3.00 + hold), abs=0.016)
     assert slacks[0] < 0

@@ -152,7 +152,10 @@ def build(name, rules, left_input, right_input):
     cs_via = pair.strips[4][1] + via_cap
     via1(lower, x_cs, cs_via)
     via1(upper, x_cs, gap_y)
-    lower.box("Metal1", x_cs - strap, pair.strips[4][3] - 0.43, x_cs + strap, pair.strips[4][3])
+
+    # Size the C_S patch to meet the Metal1 minimum area by itself
+    patch = rules.snap(math.ceil(rules["M1.d"] / (2 * strap) / rules.grid - 1e-9) * rules.grid)
+    lower.box("Metal1", x_cs - strap, pair.strips[4][3] - patch, x_cs + strap, pair.strips[4][3])
     lower.box("Metal2", x_cs - strap, cs_via, x_cs + strap, template.HEIGHT - gap_y)
 
     # Pins

@@ -1,6 +1,6 @@
 # Hold-check cases: a rising-edge kit flop driving A of kd_dyn_inv_1 at 500 MHz
 read_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-read_liberty tests/cases/review/hold_falling_probe.lib
+read_liberty lib/keldyn_typ_1p20V_25C.lib
 read_verilog tests/cases/review/hold_falling.v
 link_design top
 

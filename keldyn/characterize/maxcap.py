@@ -1,0 +1,104 @@
+# Largest output load at which the N low level still meets its limit
+
+from keldyn.characterize import spice
+from keldyn.characterize.cells import PORTS
+from keldyn.characterize.constraints import low_limit
+
+EDGE = 20e-12
+STEPS = 9
+
+# Routed load beyond the stated one, searched between these (farads)
+WINDOW = (0.1e-15, 30e-15)
+
+# The stated load of the swing bench: one gate of the P-type input pair and 10 um of Metal2
+STATED = """.subckt nload out vdd
+XL vdd out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+CW out 0 2f
+.ends"""
+
+
+def verdict(corner):
+    """ngspice expression that is 1 when both outputs fell to the corner's low limit."""
+    return f"(q_low <= {low_limit(corner):.6g}) & (qn_low <= {low_limit(corner):.6g})"
+
+
+def deck(cell, corner, temp, steps=STEPS):
+    """One run that checks the window's ends and bisects the extra load.
+
+    The clock and data follow the swing bench: Q's input is 1 in the fourth evaluation, where Q is
+    sampled, and 0 in the fifth, where Q_N is.
+    """
+    vdd = corner.vdd
+    period = corner.tclk
+    nodes = " ".join(port.lower() if port not in ("Q", "Q_N") else f"{port.lower()}_pin" for port in PORTS)
+    q_first = "A" if cell.inputs["Q"] == "A" else "A_N"
+    q_end, qn_end = 5 * period - 10e-12, 6 * period - 10e-12
+    start = 4.5 * period
+    clock = f"pulse(0 {vdd} {period / 2:.6g} {EDGE:.6g} {EDGE:.6g} {period / 2 - EDGE:.6g} {period:.6g})"
+    rising = f"pulse(0 {vdd} {period / 4:.6g} {EDGE:.6g} {EDGE:.6g} {period - EDGE:.6g} {2 * period:.6g})"
+    falling = f"pulse({vdd} 0 {period / 4:.6g} {EDGE:.6g} {EDGE:.6g} {period - EDGE:.6g} {2 * period:.6g})"
+    lines = [
+        f"* {cell.name} largest load at {corner.name}, {temp} C",
+        spice.header(corner, temp),
+        ".include netlist.spice",
+        STATED,
+        f"xdut {nodes} {cell.name}",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        f"vclk clk 0 {clock}",
+        f"va a 0 {rising if q_first == 'A' else falling}",
+        f"va_n a_n 0 {falling if q_first == 'A' else rising}",
+        "vmq q_pin q 0",
+        "vmqn q_n_pin q_n 0",
+        "xlq q vdd nload",
+        "xlqn q_n vdd nload",
+        "cxq q 0 1f",
+        "cxqn q_n 0 1f",
+        ".control",
+        f"let failing = {WINDOW[1]:.6g}",
+        f"let working = {WINDOW[0]:.6g}",
+    ]
+
+    def trial():
+        return [
+            "alter cxq = $&extra",
+            "alter cxqn = $&extra",
+            f"tran 2p {6 * period:.6g} 0 20p",
+            f"meas tran q_low FIND v(q) AT={q_end:.6g}",
+            f"meas tran qn_low FIND v(q_n) AT={qn_end:.6g}",
+            f"meas tran q_charge INTEG i(vmq) FROM={start:.6g} TO={q_end:.6g}",
+            f"let verdict = {verdict(corner)}",
+            "set works = $&verdict",
+            "set load = $&q_charge",
+            "set level = $&q_low",
+            "destroy all",
+        ]
+
+    lines += ["let extra = failing"] + trial() + ["set end_failing = $works"]
+    lines += ["let extra = working"] + trial() + ["set end_working = $works"]
+    lines += ["echo ends = $end_failing $end_working"]
+    lines += [f"repeat {steps}", "let extra = (failing + working) / 2"] + trial()
+    lines += ["if $works", "let working = extra", "else", "let failing = extra", "end", "end"]
+
+    # The load at the last working point, as charge over swing
+    lines += ["let extra = working"] + trial()
+    lines += ["echo result = $&working", "echo charge = $load", "echo level = $level",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def search(folder, cell, corner, temp, steps=STEPS):
+    """Largest extra load in farads, and the whole load at that point as charge over swing."""
+    printed = spice.run(deck(cell, corner, temp, steps), folder)
+    values = spice.printed(printed)
+    ends = [line.split("=")[1].split() for line in printed.splitlines() if line.startswith("ends =")]
+    if not {"result", "charge", "level"} <= set(values) or len(ends) != 1:
+        raise spice.SpiceError(f"{folder}: the load search printed no result")
+    end_failing, end_working = (float(value) for value in ends[0])
+    if end_failing:
+        raise spice.SpiceError(f"{cell.name}: meets the low level even with {WINDOW[1] * 1e15:.0f} fF more")
+    if not end_working:
+        raise spice.SpiceError(f"{cell.name}: misses the low level with the stated load alone")
+    # The load discharged from VDD to the low level, so its charge flows back out of the pin
+    capacitance = -values["charge"] / (corner.vdd - values["level"])
+    return {"extra": values["result"], "capacitance": capacitance, "level": values["level"]}

@@ -20,16 +20,34 @@ Every signal is a differential pair (A and A_N, Q and Q_N), and each cell has on
 CLK_B is made inside the cell. The inputs must be complementary and must not change while CLK is
 high.
 
+## Timing
+
+`lib/` holds one Liberty file per corner (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C). The
+outputs swing only from VDD down to about 0.2 to 0.4 V, so delays are taken at 50 % of VDD and slews
+between 45 % and 85 %, inside that swing. The slow tables hold the worse of 125 °C and −40 °C.
+Each output's max_capacitance is the largest load at which its low level still meets the interface
+budget, so keep N-to-P nets short and never buffer them.
+
+A and A_N carry setup_rising and hold_falling checks to CLK. OpenSTA takes a hold_falling check
+against the falling edge before the launching edge, which passes an input that changes in the middle
+of evaluation. Constrain every CMOS-driven data input of these cells with
+
+    set_multicycle_path -hold -1 -to [get_pins {u1/A u1/A_N}]
+
+so that the hold is checked against the falling edge that ends the evaluation.
+
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with `venv`, GNU make,
 ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`, which the project needs as a
 tool. Two commands do all the set-up and the checks:
 
-    make          # builds every view under build/ (layouts, LEF), with the Python packages in build/venv
+    make          # builds every view under build/: layouts, LEF, extracted netlists, Liberty, Verilog
     make test     # runs the tests, then signoff run signoff/keldyn.toml
 
-`make update` copies the rebuilt LEF over the committed files in `lef/`. Only a `signoff run` whose
+`make` characterises the cells at every corner, which takes a few minutes; `make WORKERS=2` limits
+the parallel ngspice runs. `make update` copies the rebuilt LEF, Liberty and Verilog over the
+committed files in `lef/`, `lib/` and `cells/`. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list in `signoff/pending`, which also holds every cell, bench, study and planted fault that is not
 built yet.
@@ -38,11 +56,13 @@ built yet.
 
 | Path | Contents |
 |---|---|
-| keldyn/ | generators: rule table, template, devices, cells, LEF |
+| keldyn/ | generators: rule table, template, devices, cells, LEF, Verilog specify blocks |
+| keldyn/characterize/ | characteriser: ngspice decks, setup and hold search, Liberty writer |
 | layout/rules.toml | the rules the generators draw to, checked against the kit's tables |
 | cells/ | CDL schematics and Verilog models |
 | lef/ | committed LEF abstracts and the site |
+| lib/ | committed Liberty of each corner, and the load limits behind max_capacitance |
 | benches/ | ngspice benches that signoff runs at every corner |
 | signoff/ | sign-off configuration, specification and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | template, design review, risks and milestones |
+| doc/ | template, characterisation, design review, risks and milestones |
