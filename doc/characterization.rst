@@ -30,7 +30,8 @@ Corners and grid
      - −40 °C
 
 Delay and slew tables are 5 by 5: CLK slews of 0.01, 0.03, 0.07, 0.15 and 0.3 ns by loads of 1, 3, 6,
-11 and 18 fF on each output. The load goes on Q and Q_N together, as a P-type input pair loads both.
+11 and 20 fF on each output. Every input has a max_transition of 0.3 ns and every output a
+min_capacitance of 1 fF, the edges of the grid. The load goes on Q and Q_N together, as a P-type input pair loads both.
 One deck covers one arc, corner, temperature and slew, and runs all five loads in turn.
 
 Thresholds
@@ -70,11 +71,12 @@ long stop of the clock, not the state just after an evaluation.
 Setup and hold
 --------------
 
-A and A_N have ``setup_rising`` and ``hold_falling`` tables, 3 by 3 over CLK slew and data slew
-(0.01, 0.07 and 0.3 ns). A trial counts as correct when the output that must stay high never sags
+A and A_N have ``setup_rising`` and ``hold_falling`` tables, 3 by 5 over CLK slew (0.01, 0.07 and
+0.3 ns) and the five data slews of the delay tables. A trial counts as correct when the output that must stay high never sags
 more than 50 mV below VDD from the rising CLK edge until CLK has fallen to 10 % of VDD, and the output
 that evaluates is at or below the corner's low limit when CLK falls through 50 %. Both outputs carry
-6 fF and the evaluation lasts half the corner's rated period.
+1 fF, the lightest load of the tables, where a held output sags most, and the evaluation lasts half
+the corner's rated period.
 
 Setup is the least time from A's 50 % point to the rising CLK edge's, and hold the least time from
 the falling CLK edge's 50 % point to A's. Each is found by bisection in one ngspice run: both ends of
@@ -91,6 +93,52 @@ corner's limit, with the swing bench's clock and data and its stated load (one g
 input pair and 2 fF for 10 µm of Metal2) plus an extra capacitor found by bisection. The figure in
 Liberty is the whole load at that point as charge over swing, and ``lib/keldyn_loads.csv`` gives the
 extra capacitance behind it.
+
+Results
+-------
+
+Figures of kd_dyn_inv_1 from the committed Liberty in ``lib/``. kd_dyn_buf_1 is the same layout with
+its inputs swapped, and its delay and slew tables equal those of kd_dyn_inv_1 output for output. Delays are at a CLK slew of 0.03 ns and 6 fF on each
+output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - CLK rising to Q falling (evaluation)
+     - 54.1 ps
+     - 87.8 ps
+     - 38.9 ps
+   * - CLK falling to Q rising (precharge)
+     - 105.5 ps
+     - 156.1 ps
+     - 72.5 ps
+   * - Setup of A, over the table
+     - 44 to 416 ps
+     - 55 to 425 ps
+     - 36 to 399 ps
+   * - Hold of A, over the table
+     - −18 to 252 ps
+     - −60 to 274 ps
+     - 7 to 221 ps
+   * - max_capacitance of Q and Q_N
+     - 18.90 fF
+     - 12.52 fF
+     - 16.17 fF
+   * - Capacitance of CLK and of A
+     - 7.81 fF, 1.26 fF
+     - 7.51 fF, 1.26 fF
+     - 8.13 fF, 1.28 fF
+   * - Leakage in precharge and in evaluation
+     - 468 pW, 59 pW
+     - 556 pW, 481 pW
+     - 1248 pW, 35 pW
+
+The longest setups and holds belong to the slowest data edge (0.3 ns) against the fastest CLK edge,
+where A is still moving for most of its 0.75 ns ramp.
 
 What is checked where
 ---------------------

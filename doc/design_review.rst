@@ -409,3 +409,115 @@ kept in the project. Where a finding was acted on, the run that shows the fix is
      - low
      - The supply bench reports this exchange on its own, beside the peak current on each edge.
      - Not built yet (``todo:bench:supply``).
+
+Review of the characterisation
+------------------------------
+
+The first Liberty added definitions that the architecture left open: delay and slew thresholds,
+the load and the pass rule of the setup and hold search, max_capacitance as the edge of the low
+level, and the slow tables as the worse of 125 °C and −40 °C. A fresh reviewer, given only the
+architecture, the characterisation page, the README's timing notes and the committed Liberty, looked
+for faults with ngspice on the extracted cells and with OpenSTA. Its decks and scripts were not kept
+in the project; where a finding was acted on, the run or test that shows the fix is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Setup and hold held only at the load of the search
+     - The first Liberty searched with 6 fF on each output. At typical (CLK slew 0.07 ns, A slew
+       0.3 ns) its setup of 12.9 ps let the held output sag 62.8 mV with 4.3 fF and 144.6 mV with
+       1 fF; the setup needed was 72.3 ps and 245.8 ps. Lighter loads sag more.
+     - high
+     - The search runs with 1 fF, the lightest load of the tables, and the outputs carry
+       min_capacitance of 1 fF. At 18 fF the sag is smaller and the low level is max_capacitance's
+       concern.
+     - ``tests/test_characterize.py`` runs one setup and one hold entry with 1 fF at its value and
+       30 % short of it.
+   * - D2
+     - The README's multicycle hold flags a latch-fed input
+     - ``set_multicycle_path -hold -1 -to`` the data pins moved the check of a latch that is
+       transparent while CLK is low to the next falling edge: −1.83 ns of false hold slack, where
+       the path is right (+0.17 ns).
+     - high
+     - Apply the multicycle with ``-rise_from [get_clocks clk]``, so that it moves only paths that
+       the rising edge launches.
+     - ``tests/cases/review/hold_multicycle.tcl`` (flop, −0.82 ns) and ``hold_latch.tcl`` (latch,
+       +0.17 ns) with their tests.
+   * - D3
+     - OpenSTA skips max_capacitance on Q and Q_N under an ideal clock
+     - 20 fF on Q at slow (limit 12.5 fF) is reported with no clock or a propagated clock, and not
+       at all after a plain ``create_clock``, since the combinational CLK arcs carry the clock onto
+       the outputs. Placement and ``repair_design`` run with ideal clocks.
+     - high
+     - Model evaluation and precharge as ``rising_edge`` and ``falling_edge`` arcs. A probe Liberty
+       with such arcs passed signoff's liberty and arcs checks and restored the report, but
+       ``report_power`` then gives the outputs no activity, so the change waits for D6.
+     - Open (``todo:view:clock_edge_arcs``). Until then, check N outputs with a propagated clock;
+       the routed block's own load check is planned (``todo:check:routed_load``).
+   * - D4
+     - max_capacitance leaves no room
+     - At the fast limit the low level is 0.412 V at ff and 125 °C, and at the slow limit 4 of 30
+       mismatch samples pass 0.30 V (0.3012 V at worst).
+     - medium
+     - Kept as the nominal edge, as the interface budget defines it. The mismatch case is a row of
+       the specification, and its miss is listed.
+     - ``n_low_slow_inv_q_mismatch_at_max_load`` in ``signoff/keldyn.limits.toml``, pending with its
+       figure. Fast and hot is no corner of the kit's Liberty and is not run.
+   * - D5
+     - CLK has no minimum pulse width or period
+     - At slow and the maximum load Q reaches 50 % 171 ps after CLK falls but VDD − 0.05 V only
+       after 576 ps. At a 1.0 ns period the precharged level is VDD − 0.107 V, and OpenSTA reports
+       nothing.
+     - medium
+     - min_pulse_width on CLK, high and low, from the levels, and min_period from the fmax bench.
+     - Open (``todo:view:clock_pulse_width``).
+   * - D6
+     - report_power gives twice the power
+     - At typical and 500 MHz with 4.33 fF per output OpenSTA reports 17.6 µW, ngspice 8.9 µW,
+       because Q and Q_N both get the clock's activity while one of them switches in a cycle.
+     - medium
+     - Put the energy of a cycle, which does not depend on the data, on CLK with the edge arcs of D3.
+     - Open (``todo:view:clock_edge_arcs``); the README names the swing bench's charge per period as
+       the figure to budget with.
+   * - D7
+     - The worse-of-two slow tables are optimistic for hold
+     - A minimum-delay check at slow reads the slower temperature: cell_fall at 0.3 ns and 18 fF is
+       428 ps in the table and 357 ps at 125 °C.
+     - medium
+     - The slow library is for setup, and hold is timed with the fast library, as the README says.
+     - Accepted; a library of slow −40 °C alone is not built.
+   * - D8
+     - A 3 by 3 constraint grid misses a bend in hold
+     - Along a CLK slew of 0.3 ns hold went from 214.5 ps (A slew 0.07 ns) to −41.8 ps (0.3 ns). At
+       0.15 ns the table interpolated 125.4 ps where 155.1 ps was needed.
+     - medium
+     - The data-slew axis has the five slews of the delay tables (3 by 5).
+     - The committed Liberty; signoff does not simulate these checks.
+   * - D9
+     - CLK and data slews beyond the grid pass unnoticed
+     - At a CLK slew of 0.6 ns cell_fall was 30 % high and rise_transition 12 % low, with no slew
+       violation, since the inputs had no max_transition.
+     - low
+     - max_transition of 0.3 ns on CLK, A and A_N.
+     - signoff's liberty check reads the pins; the committed Liberty.
+   * - D10
+     - The charge spread fails under mismatch
+     - The review of the first cells drew 30 mismatch samples of the swing bench at typical (seed
+       7243): kd_dyn_inv_1 reached +0.111 fC against ±0.1 fC. In signoff's own 30 samples
+       kd_dyn_buf_1 passes the limit in 3 of 60 runs (0.116 fC at worst) and kd_dyn_inv_1 stays
+       within it (0.083 fC).
+     - medium
+     - A mismatch row for each cell at typical. A study of the sources, not kept, put 80 % of the
+       variance in the bench's P-type load gates (their length mismatch moves the capacitance of Q
+       against Q_N), 15 % in the input pair and 1 % in the precharge pair; resizing M3 to M6 did
+       not help, and a P input of 1 µm instead of 2 µm passed both rows.
+     - ``n_charge_spread_inv_mismatch`` and ``n_charge_spread_buf_mismatch``; the buffer's miss is
+       listed, and the P input width is a decision for kd_dyp_inv_1.

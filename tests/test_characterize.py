@@ -13,6 +13,8 @@ from keldyn.characterize import constraints, corners, liberty, maxcap, measure, 
 from keldyn.characterize.__main__ import main as characterize
 from keldyn.characterize.cells import CELLS
 
+import spicecases
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterize"
 CORNERS = {corner.name: corner for corner in corners.load(ROOT / "signoff" / "keldyn.limits.toml")}
@@ -23,7 +25,7 @@ SLOW = CORNERS["slow_1p08V_125C"]
 def run_case(folder, name, corner, temp, params):
     """Run a case deck at a corner with its .param line replaced, and return its figures."""
     spice.prepare(folder)
-    shutil.copy(ROOT / "build" / "extracted" / "kd_dyn_inv_1.spice", folder)
+    shutil.copy(spicecases.extracted("kd_dyn_inv_1"), folder)
     text = (CASES / name).read_text()
     text = text.replace("mos_tt", f"mos_{corner.process}")
     text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)

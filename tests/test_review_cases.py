@@ -1,6 +1,5 @@
 # Review cases: each run against a hand calculation or an expected sense
 
-import os
 import re
 import shutil
 import subprocess
@@ -8,33 +7,17 @@ from pathlib import Path
 
 import pytest
 
+import spicecases
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "review"
 
 
-def spice_folder(tmp_path):
-    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-
-    # Hold ngspice to one thread ahead of the kit's own lines
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + kit_init.read_text())
-    return tmp_path
-
-
-def ngspice(deck, folder):
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=300)
-    values = dict((name, float(value)) for name, value in
-                  re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M))
-    print(result.stdout[-400:])
-    return values
-
-
 def test_static_output_charge_against_cv(tmp_path):
-    folder = spice_folder(tmp_path)
+    folder = spicecases.folder(tmp_path)
     deck = folder / "case.sp"
     shutil.copy(CASES / "static_output_charge.sp", deck)
-    values = ngspice(deck, folder)
+    values = spicecases.ngspice(deck, folder)
 
     # The rising cycle draws at least C V and less than twice that; holding draws almost nothing
     c_v = 10e-15 * 1.2
@@ -43,16 +26,15 @@ def test_static_output_charge_against_cv(tmp_path):
 
 
 def test_pstage_cold_is_weaker(tmp_path):
-    subprocess.run(["signoff", "extract", "signoff/keldyn.toml", "kd_dyn_inv_1"], cwd=ROOT, check=True,
-                   timeout=300)
-    folder = spice_folder(tmp_path)
+    netlist = spicecases.extracted("kd_dyn_inv_1")
+    folder = spicecases.folder(tmp_path)
     text = (CASES / "pstage_cold.sp").read_text()
-    text = text.replace("../../../build/extracted/", str(ROOT / "build" / "extracted") + "/")
+    text = text.replace("../../../build/extracted/", f"{netlist.parent}/")
     differences = {}
     for temp in (125, -40):
         deck = folder / f"case_{temp}.sp"
         deck.write_text(re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M))
-        values = ngspice(deck, folder)
+        values = spicecases.ngspice(deck, folder)
         differences[temp] = min(values["p_diff4"], values["p_diff5"])
 
     # Both flips evaluate the right way, and cold leaves the smaller difference
@@ -89,3 +71,12 @@ def test_hold_multicycle_flags_the_flop():
     # Hold is taken at the falling edge after the launch: slack = arrival - (3.00 + hold)
     assert slacks[0] == pytest.approx(arrival - (3.00 + hold), abs=0.016)
     assert slacks[0] < 0
+
+
+def test_hold_multicycle_keeps_the_latch_case():
+    slacks, arrival, hold = sta_slacks("tests/cases/review/hold_latch.tcl")
+    assert len(slacks) == 1
+
+    # The latch opens on the falling edge at 1 ns, which is also the edge of the check
+    assert slacks[0] == pytest.approx(arrival - (1.00 + hold), abs=0.016)
+    assert slacks[0] > 0

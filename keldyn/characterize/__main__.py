@@ -50,7 +50,7 @@ def main(arguments):
     for corner in corners:
         cells = liberty.combine(results[corner.name])
         path = out / f"keldyn_{corner.name}.lib"
-        path.write_text(liberty.library(corner, cells, run.SLEWS, run.LOADS, run.CHECK_SLEWS, areas))
+        path.write_text(liberty.library(corner, cells, run.SLEWS, run.LOADS, (run.CLOCK_SLEWS, run.DATA_SLEWS), areas))
         print(f"wrote {path}")
 
     # The extra load behind each max_capacitance, for the swing bench

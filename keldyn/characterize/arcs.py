@@ -34,14 +34,8 @@ def deck(cell, output, corner, temp, slew, loads):
     rise, fall, stop = edges(slew)
     data = cell.inputs[output]
     level = {data: corner.vdd, cell.other(data): 0.0}
-    nodes = " ".join(port.lower() if port not in ("VDD", "VSS") else port.lower() for port in PORTS)
-    lines = [
-        f"* {cell.name} CLK to {output} at {corner.name}, {temp} C, slew {slew * 1e12:.1f} ps",
-        spice.header(corner, temp),
-        ".include netlist.spice",
-        f"xdut {nodes} {cell.name}",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
+    title = f"{cell.name} CLK to {output} at {corner.name}, {temp} C, slew {slew * 1e12:.1f} ps"
+    lines = spice.bench(title, corner, temp, cell.name, [port.lower() for port in PORTS]) + [
         f"va a 0 {level['A']}",
         f"va_n a_n 0 {level['A_N']}",
         f"vclk clk 0 pwl(0 0 {rise} 0 {rise + full} {corner.vdd} {fall} {corner.vdd} {fall + full} 0)",

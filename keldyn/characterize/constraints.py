@@ -4,7 +4,9 @@ from keldyn.characterize import arcs, spice
 from keldyn.characterize.cells import PORTS
 
 SETTLE = 0.3e-9
-LOAD = 6e-15
+
+# The lightest load of the tables: a held output sags most when it carries least
+LOAD = 1e-15
 STEPS = 9
 
 # A held output may sag this far below VDD, as the cells' levels allow
@@ -63,20 +65,14 @@ def deck(cell, kind, edge, corner, temp, clock_slew, data_slew, steps=STEPS):
     stop = max(clock_low, data_middle(kind, WINDOWS[kind][1], rise_start, fall_start, clock) + data) + 0.2e-9
     old, new = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     evaluated, held = judged(cell, kind, edge)
-    nodes = " ".join(port.lower() for port in PORTS)
-    failing, working = WINDOWS[kind]
+    nodes = [port.lower() for port in PORTS]
     if kind == "setup_rising":
         start = f"{rise_start + clock / 2 - data / 2:.6g} - offset"
     else:
         start = f"{clock_mid - data / 2:.6g} + offset"
 
-    lines = [
-        f"* {cell.name} {kind} {edge} at {corner.name}, {temp} C",
-        spice.header(corner, temp),
-        ".include netlist.spice",
-        f"xdut {nodes} {cell.name}",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
+    lines = spice.bench(f"{cell.name} {kind} {edge} at {corner.name}, {temp} C", corner, temp, cell.name,
+                        nodes) + [
         f"vclk clk 0 pwl(0 0 {rise_start:.6g} 0 {rise_start + clock:.6g} {vdd} {fall_start:.6g} {vdd} "
         f"{fall_start + clock:.6g} 0)",
         f"va a 0 {old}",
@@ -84,11 +80,9 @@ def deck(cell, kind, edge, corner, temp, clock_slew, data_slew, steps=STEPS):
         f"cq q 0 {LOAD}",
         f"cq_n q_n 0 {LOAD}",
         ".control",
-        f"let failing = {failing:.6g}",
-        f"let working = {working:.6g}",
     ]
 
-    # One trial at the offset in the const plot; its verdict goes to the variable works
+    # One trial with A's edge at the offset
     def trial():
         return [
             f"let start = {start}",
@@ -103,23 +97,15 @@ def deck(cell, kind, edge, corner, temp, clock_slew, data_slew, steps=STEPS):
             "destroy all",
         ]
 
-    lines += ["let offset = failing"] + trial() + ["set end_failing = $works"]
-    lines += ["let offset = working"] + trial() + ["set end_working = $works"]
-    lines += ["echo ends = $end_failing $end_working"]
-    lines += [f"repeat {steps}", "let offset = (failing + working) / 2"] + trial()
-    lines += ["if $works", "let working = offset", "else", "let failing = offset", "end", "end"]
-    lines += ["echo result = $&working", "quit", ".endc", ".end", ""]
+    lines += spice.bisection("offset", *WINDOWS[kind], trial, steps)
+    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def search(folder, cell, kind, edge, corner, temp, clock_slew, data_slew, steps=STEPS):
     """Least offset at which the cell still works, by bisection over the kind's window, with a margin."""
     printed = spice.run(deck(cell, kind, edge, corner, temp, clock_slew, data_slew, steps), folder)
-    values = spice.printed(printed)
-    ends = [line.split("=")[1].split() for line in printed.splitlines() if line.startswith("ends =")]
-    if "result" not in values or len(ends) != 1:
-        raise spice.SpiceError(f"{folder}: the {kind} search printed no result")
-    end_failing, end_working = (float(value) for value in ends[0])
+    end_failing, end_working, values = spice.bisected(printed, folder)
     window = WINDOWS[kind]
     if end_failing:
         raise spice.SpiceError(f"{cell.name} {kind} {edge}: works even at {window[0] * 1e12:.0f} ps")

@@ -3,9 +3,6 @@
 from keldyn.characterize import arcs
 from keldyn.characterize.cells import CELLS
 
-AREA_SITE = 0.48 * 7.56
-
-
 def worst(values, pick=max):
     """The worse of each temperature's value, element by element."""
     first = values[0]
@@ -100,11 +97,11 @@ def header(corner, slews, loads, check_slews):
         f'    index_1 ("{row(s * 1e9 for s in slews)}");',
         f'    index_2 ("{row(c * 1e12 for c in loads)}");',
         "  }",
-        "  lu_table_template (constraint_3x3) {",
+        "  lu_table_template (constraint_3x5) {",
         "    variable_1 : related_pin_transition;",
         "    variable_2 : constrained_pin_transition;",
-        f'    index_1 ("{row(s * 1e9 for s in check_slews)}");',
-        f'    index_2 ("{row(s * 1e9 for s in check_slews)}");',
+        f'    index_1 ("{row(s * 1e9 for s in check_slews[0])}");',
+        f'    index_2 ("{row(s * 1e9 for s in check_slews[1])}");',
         "  }",
         "  power_lut_template (energy_5x5) {",
         "    variable_1 : input_transition_time;",
@@ -136,6 +133,7 @@ def output_pin(cell, output, figures, corner, slews, loads):
         "      direction : output;",
         f'      function : "{cell.function(output)}";',
     ]
+    lines.append(f"      min_capacitance : {number(loads[0] * 1e12)};")
     lines.append(f"      max_capacitance : {number(figures['max_capacitance']['capacitance'] * 1e12)};")
     lines += [
         "      timing () {",
@@ -162,19 +160,20 @@ def output_pin(cell, output, figures, corner, slews, loads):
 
 def constraint_tables(constraints, pin, check_slews):
     """Setup and hold tables of one data pin; A_N rises exactly when A falls."""
+    clocks, datas = check_slews
     tables = {}
     for check, edges in constraints.items():
         rise, fall = edges["rise"], edges["fall"]
         if pin == "A_N":
             rise, fall = fall, rise
         tables[check] = {
-            "rise_constraint": [[rise[(clock, data)] for data in check_slews] for clock in check_slews],
-            "fall_constraint": [[fall[(clock, data)] for data in check_slews] for clock in check_slews],
+            "rise_constraint": [[rise[(clock, data)] for data in datas] for clock in clocks],
+            "fall_constraint": [[fall[(clock, data)] for data in datas] for clock in clocks],
         }
     return tables
 
 
-def input_pin(name, capacitance, constraints, check_slews=None, clock=False):
+def input_pin(name, capacitance, constraints, max_transition, check_slews=None, clock=False):
     rise, fall = capacitance["rise"] * 1e12, capacitance["fall"] * 1e12
     lines = [
         f"    pin ({name}) {{",
@@ -182,6 +181,7 @@ def input_pin(name, capacitance, constraints, check_slews=None, clock=False):
     ]
     if clock:
         lines.append("      clock : true;")
+    lines.append(f"      max_transition : {number(max_transition * 1e9)};")
     lines += [
         f"      capacitance : {number((rise + fall) / 2)};",
         f"      rise_capacitance : {number(rise)};",
@@ -193,10 +193,10 @@ def input_pin(name, capacitance, constraints, check_slews=None, clock=False):
             '        related_pin : "CLK";',
             f"        timing_type : {timing_type};",
         ]
-        index = [slew * 1e9 for slew in check_slews]
+        clocks, datas = ([slew * 1e9 for slew in slews] for slews in check_slews)
         for kind in ("rise_constraint", "fall_constraint"):
             rows = [[value * 1e9 for value in values_row] for values_row in values[kind]]
-            lines += table(kind, "constraint_3x3", index, index, rows, 8)
+            lines += table(kind, "constraint_3x5", clocks, datas, rows, 8)
         lines.append("      }")
     lines.append("    }")
     return lines
@@ -214,10 +214,10 @@ def cell_group(name, figures, corner, slews, loads, check_slews, area):
     for when, value in leakage.items():
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value * 1e12)};",
                   "    }"]
-    lines += input_pin("CLK", pins["CLK"], None, clock=True)
+    lines += input_pin("CLK", pins["CLK"], None, slews[-1], clock=True)
     for data in ("A", "A_N"):
         tables = constraint_tables(figures["constraints"], data, check_slews)
-        lines += input_pin(data, pins[data], tables, check_slews)
+        lines += input_pin(data, pins[data], tables, slews[-1], check_slews)
     for output in cell.inputs:
         lines += output_pin(cell, output, figures, corner, slews, loads)
     lines.append("  }")

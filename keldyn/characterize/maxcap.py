@@ -30,21 +30,16 @@ def deck(cell, corner, temp, steps=STEPS):
     """
     vdd = corner.vdd
     period = corner.tclk
-    nodes = " ".join(port.lower() if port not in ("Q", "Q_N") else f"{port.lower()}_pin" for port in PORTS)
+    nodes = [port.lower() if port not in ("Q", "Q_N") else f"{port.lower()}_pin" for port in PORTS]
     q_first = "A" if cell.inputs["Q"] == "A" else "A_N"
     q_end, qn_end = 5 * period - 10e-12, 6 * period - 10e-12
     start = 4.5 * period
     clock = f"pulse(0 {vdd} {period / 2:.6g} {EDGE:.6g} {EDGE:.6g} {period / 2 - EDGE:.6g} {period:.6g})"
     rising = f"pulse(0 {vdd} {period / 4:.6g} {EDGE:.6g} {EDGE:.6g} {period - EDGE:.6g} {2 * period:.6g})"
     falling = f"pulse({vdd} 0 {period / 4:.6g} {EDGE:.6g} {EDGE:.6g} {period - EDGE:.6g} {2 * period:.6g})"
-    lines = [
-        f"* {cell.name} largest load at {corner.name}, {temp} C",
-        spice.header(corner, temp),
-        ".include netlist.spice",
+    lines = spice.bench(f"{cell.name} largest load at {corner.name}, {temp} C", corner, temp, cell.name,
+                        nodes) + [
         STATED,
-        f"xdut {nodes} {cell.name}",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
         f"vclk clk 0 {clock}",
         f"va a 0 {rising if q_first == 'A' else falling}",
         f"va_n a_n 0 {falling if q_first == 'A' else rising}",
@@ -55,8 +50,6 @@ def deck(cell, corner, temp, steps=STEPS):
         "cxq q 0 1f",
         "cxqn q_n 0 1f",
         ".control",
-        f"let failing = {WINDOW[1]:.6g}",
-        f"let working = {WINDOW[0]:.6g}",
     ]
 
     def trial():
@@ -74,27 +67,18 @@ def deck(cell, corner, temp, steps=STEPS):
             "destroy all",
         ]
 
-    lines += ["let extra = failing"] + trial() + ["set end_failing = $works"]
-    lines += ["let extra = working"] + trial() + ["set end_working = $works"]
-    lines += ["echo ends = $end_failing $end_working"]
-    lines += [f"repeat {steps}", "let extra = (failing + working) / 2"] + trial()
-    lines += ["if $works", "let working = extra", "else", "let failing = extra", "end", "end"]
+    lines += spice.bisection("extra", *reversed(WINDOW), trial, steps)
 
     # The load at the last working point, as charge over swing
     lines += ["let extra = working"] + trial()
-    lines += ["echo result = $&working", "echo charge = $load", "echo level = $level",
-              "quit", ".endc", ".end", ""]
+    lines += ["echo charge = $load", "echo level = $level", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def search(folder, cell, corner, temp, steps=STEPS):
     """Largest extra load in farads, and the whole load at that point as charge over swing."""
     printed = spice.run(deck(cell, corner, temp, steps), folder)
-    values = spice.printed(printed)
-    ends = [line.split("=")[1].split() for line in printed.splitlines() if line.startswith("ends =")]
-    if not {"result", "charge", "level"} <= set(values) or len(ends) != 1:
-        raise spice.SpiceError(f"{folder}: the load search printed no result")
-    end_failing, end_working = (float(value) for value in ends[0])
+    end_failing, end_working, values = spice.bisected(printed, folder, ("result", "charge", "level"))
     if end_failing:
         raise spice.SpiceError(f"{cell.name}: meets the low level even with {WINDOW[1] * 1e15:.0f} fF more")
     if not end_working:

@@ -28,14 +28,8 @@ def deck(cell, corner, temp):
     """Two runs that pulse the data pair and then CLK, and a DC point for each leakage state."""
     vdd = corner.vdd
     stop = START + 2 * EDGE + 2 * HOLD
-    nodes = " ".join(port.lower() for port in PORTS)
-    lines = [
-        f"* {cell.name} pins at {corner.name}, {temp} C",
-        spice.header(corner, temp),
-        ".include netlist.spice",
-        f"xdut {nodes} {cell.name}",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
+    title = f"{cell.name} pins at {corner.name}, {temp} C"
+    lines = spice.bench(title, corner, temp, cell.name, [port.lower() for port in PORTS]) + [
         f"va a 0 {pulse(vdd, START)}",
         f"va_n a_n 0 {pulse(vdd, START, invert=True)}",
         "vclk clk 0 0",

@@ -9,10 +9,11 @@ from keldyn.characterize import arcs, constraints, maxcap, pins, spice
 from keldyn.characterize.cells import CELLS
 
 SLEWS = [0.01e-9, 0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9]
-LOADS = [1e-15, 3e-15, 6e-15, 11e-15, 18e-15]
+LOADS = [1e-15, 3e-15, 6e-15, 11e-15, 20e-15]
 
-# Setup and hold grid: CLK slew by data slew
-CHECK_SLEWS = [SLEWS[0], SLEWS[2], SLEWS[4]]
+# Setup and hold grid: three CLK slews by every data slew
+CLOCK_SLEWS = [SLEWS[0], SLEWS[2], SLEWS[4]]
+DATA_SLEWS = SLEWS
 
 _worker = {}
 
@@ -64,8 +65,8 @@ def tasks(cells, corners):
                 yield ("maxcap", name, corner, temp, None)
                 for check in constraints.WINDOWS:
                     for edge in ("rise", "fall"):
-                        for clock_slew in CHECK_SLEWS:
-                            for data_slew in CHECK_SLEWS:
+                        for clock_slew in CLOCK_SLEWS:
+                            for data_slew in DATA_SLEWS:
                                 yield ("constraint", name, corner, temp, (check, edge, clock_slew, data_slew))
                 for output in CELLS[name].inputs:
                     for slew in SLEWS:

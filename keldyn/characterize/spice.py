@@ -78,3 +78,43 @@ def printed(text):
         except ValueError as error:
             raise SpiceError(f"unreadable figure {name} = {value}") from error
     return values
+
+
+def bench(title, corner, temp, cell, nodes):
+    """Opening lines of a deck: title, models, the cell's netlist, the cell and its supplies."""
+    return [
+        f"* {title}",
+        header(corner, temp),
+        ".include netlist.spice",
+        f"xdut {' '.join(nodes)} {cell}",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+    ]
+
+
+def bisection(variable, failing, working, trial, steps):
+    """Control lines that try both ends of a window and then halve it steps times.
+
+    trial() gives the lines of one run at the value in the vector variable, which leave 1 or 0 in
+    the shell variable works. The vectors live in the const plot, since each run is destroyed.
+    """
+    lines = [f"let failing = {failing:.6g}", f"let working = {working:.6g}"]
+    lines += [f"let {variable} = failing"] + trial() + ["set end_failing = $works"]
+    lines += [f"let {variable} = working"] + trial() + ["set end_working = $works"]
+    lines += ["echo ends = $end_failing $end_working"]
+    lines += [f"repeat {steps}", f"let {variable} = (failing + working) / 2"] + trial()
+    lines += ["if $works", f"let working = {variable}", "else", f"let failing = {variable}", "end", "end"]
+    return lines + ["echo result = $&working"]
+
+
+def bisected(text, folder, names=("result",)):
+    """Figures of a bisection run, after checking that it printed both ends and a result."""
+    values = printed(text)
+    ends = [line.split("=", 1)[1].split() for line in text.splitlines() if line.startswith("ends =")]
+    if not set(names) <= set(values) or len(ends) != 1 or len(ends[0]) != 2:
+        raise SpiceError(f"{folder}: the search printed no result")
+    try:
+        end_failing, end_working = (float(value) for value in ends[0])
+    except ValueError as error:
+        raise SpiceError(f"{folder}: unreadable ends {ends[0]}") from error
+    return bool(end_failing), bool(end_working), values

@@ -17,8 +17,8 @@ VCLK clk 0 PWL(0 0 {rise_mid-clock_edge/2} 0 {rise_mid+clock_edge/2} {vdd}
 + {fall_mid-clock_edge/2} {vdd} {fall_mid+clock_edge/2} 0)
 VA a 0 PWL(0 {late*vdd} {data_mid-data_edge/2} {late*vdd} {data_mid+data_edge/2} {(1-late)*vdd})
 VAN a_n 0 PWL(0 {(1-late)*vdd} {data_mid-data_edge/2} {(1-late)*vdd} {data_mid+data_edge/2} {late*vdd})
-CQ q 0 6f
-CQN q_n 0 6f
+CQ q 0 1f
+CQN q_n 0 1f
 
 * A = 1 must evaluate: Q low at the falling CLK edge, Q_N held near VDD until CLK is low
 .tran 2p 4n 0 20p

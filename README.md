@@ -26,15 +26,25 @@ high.
 outputs swing only from VDD down to about 0.2 to 0.4 V, so delays are taken at 50 % of VDD and slews
 between 45 % and 85 %, inside that swing. The slow tables hold the worse of 125 °C and −40 °C.
 Each output's max_capacitance is the largest load at which its low level still meets the interface
-budget, so keep N-to-P nets short and never buffer them.
+budget, so keep N-to-P nets short and never buffer them. Use the slow library for setup and the fast
+one for hold, since the slow tables take the slower temperature.
+
+Two limits of OpenSTA with these cells are known. It checks max_capacitance on Q and Q_N only with a
+propagated clock or none, because the clock arcs carry an ideal clock onto the outputs. And
+`report_power` gives both Q and Q_N the clock's activity while only one of them switches in a
+cycle, so it reports about twice the power; budget with the charge per period that
+`signoff sim signoff/keldyn.toml swing` prints (inv_charge, about 15 fC at typical with the stated
+load).
 
 A and A_N carry setup_rising and hold_falling checks to CLK. OpenSTA takes a hold_falling check
-against the falling edge before the launching edge, which passes an input that changes in the middle
-of evaluation. Constrain every CMOS-driven data input of these cells with
+against the falling edge before the launching edge, which passes an input that a rising-edge flop
+changes in the middle of evaluation. Constrain every CMOS-driven data input of these cells with
 
-    set_multicycle_path -hold -1 -to [get_pins {u1/A u1/A_N}]
+    set_multicycle_path -hold -1 -rise_from [get_clocks clk] -to [get_pins {u1/A u1/A_N}]
 
-so that the hold is checked against the falling edge that ends the evaluation.
+so that the hold of a path launched by the rising edge is checked against the falling edge that
+ends the evaluation. Leave out `-rise_from` and a latch that is transparent while CLK is low, the
+usual driver, gets a false violation of one clock period.
 
 ## Set-up
 
