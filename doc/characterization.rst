@@ -98,8 +98,8 @@ Results
 -------
 
 Figures of kd_dyn_inv_1 from the committed Liberty in ``lib/``. kd_dyn_buf_1 is the same layout with
-its inputs swapped, and its delay and slew tables equal those of kd_dyn_inv_1 output for output. Delays are at a CLK slew of 0.03 ns and 6 fF on each
-output.
+its inputs swapped, and its delay and slew tables equal those of kd_dyn_inv_1 output for output.
+Delays are at a CLK slew of 0.03 ns and 6 fF on each output.
 
 .. list-table::
    :header-rows: 1
