@@ -168,13 +168,16 @@ def test_delay_against_a_second_simulation(tmp_path):
 def test_slow_table_is_the_worse_of_hot_and_cold(tmp_path):
     path = ROOT / "lib" / "keldyn_slow_1p08V_125C.lib"
     fall, slew, load = table_entry(path, "Q", "cell_fall", 0, 4)
+    transition, _, _ = table_entry(path, "Q", "fall_transition", 0, 4)
     measured = {}
     for temp in (125, -40):
         values = run_case(tmp_path / str(temp), "clk_to_q.sp", SLOW, temp, {"slew": f"{slew}n", "cload": f"{load}p"})
-        measured[temp] = values["fall_delay"] * 1e9
-    print(f"cell_fall {fall} ns; ngspice {measured[125]:.4f} ns at 125 C, {measured[-40]:.4f} ns at -40 C")
-    assert measured[-40] > 1.05 * measured[125]
-    assert fall == pytest.approx(max(measured.values()), rel=0.05)
+        measured[temp] = (values["fall_delay"] * 1e9, values["fall_slew"] * 1e9)
+    print(f"cell_fall {fall} ns, fall_transition {transition} ns; ngspice {measured[125]} ns at 125 C, "
+          f"{measured[-40]} ns at -40 C")
+    assert measured[-40][0] > 1.05 * measured[125][0]
+    assert fall == pytest.approx(max(delay for delay, _ in measured.values()), rel=0.05)
+    assert transition == pytest.approx(max(slew_ for _, slew_ in measured.values()), rel=0.05)
 
 
 def evaluates(values, corner):
