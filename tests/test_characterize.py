@@ -1,4 +1,4 @@
-# Characteriser: its parts by hand, and its Liberty against simulations written apart from it
+# Characteriser: its parts against worked values, and its Liberty against simulations written apart from it
 
 import csv
 import re
@@ -91,7 +91,7 @@ def test_missing_and_garbled_output_fail(tmp_path):
 
 def test_garbled_netlist_fails(tmp_path):
     folder = spice.prepare(tmp_path)
-    (folder / "netlist.spice").write_text(".subckt kd_dyn_inv_1 A A_N\nX1 A A_N nothing_here\n.ends\n")
+    (folder / "kd_dyn_inv_1.spice").write_text(".subckt kd_dyn_inv_1 A A_N\nX1 A A_N nothing_here\n.ends\n")
     deck = constraints.deck(CELLS["kd_dyn_inv_1"], "setup_rising", "rise", TYPICAL, 25, 10e-12, 10e-12, steps=1)
     with pytest.raises(spice.SpiceError):
         spice.run(deck, folder)

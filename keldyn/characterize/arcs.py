@@ -46,14 +46,9 @@ def deck(cell, output, corner, temp, slew, loads):
     ]
     step = min(full / 10, 5e-12)
     for index, load in enumerate(loads):
-        lines += [
-            f"alter cq = {load}",
-            f"alter cq_n = {load}",
-            f"tran {step} {stop} 0 {step}",
-            "let i_vdd = -i(vvdd)",
-            f"wrdata load{index}.txt v(clk) v(q) v(q_n) i_vdd",
-            "destroy all",
-        ]
+        lines += [f"alter cq = {load}", f"alter cq_n = {load}"]
+        lines += spice.record(f"tran {step} {stop} 0 {step}", f"load{index}.txt",
+                              ["v(clk)", "v(q)", "v(q_n)", "i_vdd"], [("i_vdd", "vvdd")])
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -62,7 +57,6 @@ def evaluate(folder, cell, output, corner, slew, loads):
     """Delays, slews, low level and supply charge of each run, in loads' order."""
     vdd = corner.vdd
     rise, fall, stop = edges(slew)
-    full = ramp(slew)
     results = []
     for index, load in enumerate(loads):
         wave = spice.read_table(folder / f"load{index}.txt", SIGNALS)
@@ -86,7 +80,5 @@ def evaluate(folder, cell, output, corner, slew, loads):
             "low": measure.value_at(time, out, fall),
             "charge_evaluate": measure.integral(time, wave["i_vdd"], rise, fall),
             "charge_precharge": measure.integral(time, wave["i_vdd"], fall, time[-1]),
-            "stop": stop,
-            "full": full,
         })
     return results

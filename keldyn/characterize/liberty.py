@@ -21,14 +21,7 @@ def combine(per_temp):
     cells = {}
     for name in temps[0]:
         entries = [entry[name] for entry in temps]
-        cell = {"pins": worst([entry["pins"] for entry in entries])}
-        cell["arcs"] = {}
-        for output in entries[0]["arcs"]:
-            cell["arcs"][output] = {}
-            for slew in entries[0]["arcs"][output]:
-                tables = [entry["arcs"][output][slew] for entry in entries]
-                cell["arcs"][output][slew] = worst(tables)
-        cell["constraints"] = worst([entry["constraints"] for entry in entries])
+        cell = {key: worst([entry[key] for entry in entries]) for key in ("pins", "arcs", "constraints")}
         # The load limit of the temperature that allows least
         cell["max_capacitance"] = min((entry["max_capacitance"] for entry in entries),
                                       key=lambda limit: limit["capacitance"])

@@ -8,6 +8,7 @@ START = 0.3e-9
 HOLD = 1.0e-9
 
 SIGNALS = ["i_a", "i_a_n", "i_clk"]
+CURRENTS = [("i_a", "va"), ("i_a_n", "va_n"), ("i_clk", "vclk")]
 
 # Leakage states as Liberty conditions and the inputs that hold them
 STATES = {
@@ -35,23 +36,15 @@ def deck(cell, corner, temp):
         "vclk clk 0 0",
         ".control",
         "set wr_singlescale",
-        f"tran 1p {stop} 0 5p",
-        "let i_a = -i(va)",
-        "let i_a_n = -i(va_n)",
-        "let i_clk = -i(vclk)",
-        "wrdata data.txt i_a i_a_n i_clk",
-        "destroy all",
+    ]
+    lines += spice.record(f"tran 1p {stop} 0 5p", "data.txt", SIGNALS, CURRENTS)
+    lines += [
         f"alter @va[pwl] = [ 0 {vdd} 1 {vdd} ]",
         "alter @va_n[pwl] = [ 0 0 1 0 ]",
         f"alter @vclk[pwl] = [ 0 0 {START} 0 {START + EDGE} {vdd} {START + EDGE + HOLD} {vdd} "
         f"{START + 2 * EDGE + HOLD} 0 ]",
-        f"tran 1p {stop} 0 5p",
-        "let i_a = -i(va)",
-        "let i_a_n = -i(va_n)",
-        "let i_clk = -i(vclk)",
-        "wrdata clock.txt i_a i_a_n i_clk",
-        "destroy all",
     ]
+    lines += spice.record(f"tran 1p {stop} 0 5p", "clock.txt", SIGNALS, CURRENTS)
     for index, (when, levels) in enumerate(STATES.items()):
         lines += [
             f"alter @vclk[dc] = {levels['CLK'] * vdd}",

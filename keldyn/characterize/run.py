@@ -29,19 +29,13 @@ def _start(root, netlists):
     _worker["folder"] = folder
 
 
-def _netlist(folder, cell):
-    path = folder / f"{cell}.spice"
-    if not path.exists():
-        raise spice.SpiceError(f"no extracted netlist for {cell}")
-    shutil.copy(path, folder / "netlist.spice")
-
-
 def job(task):
     """Run one deck and return its key with its results."""
     kind, cell_name, corner, temp, detail = task
     folder = _worker["folder"]
     cell = CELLS[cell_name]
-    _netlist(folder, cell_name)
+    if not (folder / f"{cell_name}.spice").exists():
+        raise spice.SpiceError(f"no extracted netlist for {cell_name}")
     if kind == "arc":
         output, slew = detail
         spice.run(arcs.deck(cell, output, corner, temp, slew, LOADS), folder)

@@ -7,19 +7,22 @@ from pathlib import Path
 
 import numpy
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
-
-
 class SpiceError(RuntimeError):
     pass
+
+
+def kit():
+    """The kit's folder under $PDK_ROOT."""
+    if "PDK_ROOT" not in os.environ:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 
 
 def prepare(folder):
     """A run folder with one ngspice thread and the kit's OSDI models."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kit_init = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    kit_init = (kit() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text("set num_threads=1\n" + kit_init)
     return folder
 
@@ -27,7 +30,7 @@ def prepare(folder):
 def header(corner, temp):
     """Model and condition lines for a corner at one temperature."""
     return "\n".join([
-        f".lib {MODELS / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".lib {kit() / 'libs.tech' / 'ngspice' / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
         f".temp {temp}",
         f".param vdd={corner.vdd}",
         ".option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17",
@@ -85,11 +88,20 @@ def bench(title, corner, temp, cell, nodes):
     return [
         f"* {title}",
         header(corner, temp),
-        ".include netlist.spice",
+        f".include {cell}.spice",
         f"xdut {' '.join(nodes)} {cell}",
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
     ]
+
+
+def record(tran, file, vectors, currents=()):
+    """Control lines of one transient that writes vectors to a file.
+
+    currents holds (vector, source) pairs, each vector being the current that its source delivers.
+    """
+    lines = [tran] + [f"let {name} = -i({source})" for name, source in currents]
+    return lines + [f"wrdata {file} {' '.join(vectors)}", "destroy all"]
 
 
 def bisection(variable, failing, working, trial, steps):
