@@ -2,7 +2,9 @@
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := kd_dyn_inv_1 kd_dyn_buf_1
+N_CELLS := kd_dyn_inv_1 kd_dyn_buf_1
+P_CELLS := kd_dyp_inv_1
+CELLS := $(N_CELLS) $(P_CELLS)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 WORKERS ?= $(shell nproc)
 SOURCES := $(wildcard keldyn/*.py keldyn/cells/*.py) layout/rules.toml
@@ -26,14 +28,16 @@ build/extracted/ready: build/gds/ready $(CELLS:%=cells/%.cdl)
 	signoff extract signoff/keldyn.toml $(CELLS)
 	touch $@
 
-# Liberty of every corner under build/lib
+# Liberty of every corner under build/lib; the P cells have none yet
 build/lib/ready: build/extracted/ready $(CHARACTERISER)
-	$(PYTHON) -m keldyn.characterize $(CELLS) --workers $(WORKERS)
+	$(PYTHON) -m keldyn.characterize $(N_CELLS) --workers $(WORKERS)
 	touch $@
 
-# Verilog models with specify blocks from the typical Liberty, under build/verilog
+# Verilog models with specify blocks from the typical Liberty, under build/verilog; the P
+# cells' models go across unchanged until they have Liberty
 build/verilog/ready: build/lib/ready keldyn/specify.py $(CELLS:%=cells/%.v)
-	$(PYTHON) -m keldyn.specify build/lib/keldyn_typ_1p20V_25C.lib $(CELLS:%=cells/%.v) --out build/verilog
+	$(PYTHON) -m keldyn.specify build/lib/keldyn_typ_1p20V_25C.lib $(N_CELLS:%=cells/%.v) --out build/verilog
+	cp $(P_CELLS:%=cells/%.v) build/verilog/
 	touch $@
 
 views: build/gds/ready

@@ -90,7 +90,7 @@ class Row:
         self.activ = None
 
 
-def mos_row(canvas, x, y0, width, pattern, contacts_at=None):
+def mos_row(canvas, x, y0, width, pattern, contacts_at=None, align=None):
     """A row of transistors on one Activ strip, left to right from x.
 
     pattern alternates diffusion and gate entries, starting and ending on diffusion.
@@ -99,9 +99,13 @@ def mos_row(canvas, x, y0, width, pattern, contacts_at=None):
     A gate entry is (name, length). Columns and gates are keyed by position index.
     contacts_at maps a diffusion index to (count, side), with side 'low' or 'high', to
     put fewer contacts at one end of the column.
+    align = (index, x) places the row so that that column's centre lies at x instead.
     """
     rules = canvas.rules
     contacts_at = contacts_at or {}
+    if align is not None:
+        index, target = align
+        x = rules.snap(target - column_offsets(rules, pattern)[index])
     row = Row()
     cursor = x
     half = rules["Cnt.a"] / 2
@@ -132,6 +136,22 @@ def mos_row(canvas, x, y0, width, pattern, contacts_at=None):
             low, high = (y0, y0 + span) if side == "low" else (y0 + width - span, y0 + width)
         row.strips[index] = contact_strip(canvas, centre, low, high, count)
     return row
+
+
+def column_offsets(rules, pattern):
+    """Column centres of a row pattern, measured from the left edge of its Activ."""
+    offsets, cursor = {}, 0.0
+    half = rules["Cnt.a"] / 2
+    for index, entry in enumerate(pattern):
+        if index % 2 == 0:
+            name, wide_before, wide_after = entry if isinstance(entry, tuple) else (entry, 0.0, 0.0)
+            before = rules["Cnt.c"] if index == 0 else rules["Cnt.f"] + wide_before
+            after = rules["Cnt.c"] if index == len(pattern) - 1 else rules["Cnt.f"] + wide_after
+            offsets[index] = cursor + before + half
+            cursor = offsets[index] + half + after
+        else:
+            cursor += entry[1]
+    return offsets
 
 
 def mos_cap(canvas, x, y0, width, length, fingers, gate, terminal):

@@ -1,8 +1,9 @@
 # Cell generators
 
-from keldyn.cells import kd_dyn_buf_1, kd_dyn_inv_1
+from keldyn.cells import kd_dyn_buf_1, kd_dyn_inv_1, kd_dyp_inv_1
 
 CELLS = {
     "kd_dyn_inv_1": kd_dyn_inv_1,
     "kd_dyn_buf_1": kd_dyn_buf_1,
+    "kd_dyp_inv_1": kd_dyp_inv_1,
 }

@@ -3,6 +3,7 @@
 import math
 
 from keldyn import template
+from keldyn.cells import stage
 from keldyn.devices import mos_cap, mos_row, poly_contact, via1
 
 # Device sizes in um, matched by the schematics in cells/
@@ -16,8 +17,7 @@ CAP_FINGERS = 4
 LENGTH = 0.13
 SITES = 11
 
-PINS = {"A": "INPUT", "A_N": "INPUT", "CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT",
-        "VDD": "INOUT", "VSS": "INOUT"}
+PINS = stage.PINS
 
 
 def cap_length(rules, width):
@@ -159,17 +159,11 @@ def build(name, rules, left_input, right_input):
     lower.box("Metal2", x_cs - strap, cs_via, x_cs + strap, template.HEIGHT - gap_y)
 
     # Pins
-    pins = {
-        "CLK": (x_clock, stripe_low, clock_y),
-        left_input: (gate[1], stripe_low, gap_y),
-        right_input: (gate[7], stripe_low, gap_y),
-        "Q_N": (column[0], pair.strips[0][1], jog_low),
-        "Q": (column[8], pair.strips[8][1], jog_low),
-    }
-    for net, (x, y0, y1) in pins.items():
-        lower.box("Metal1_pin", x - strip, y0, x + strip, y1)
-        lower.label("Metal1_text", net, x, (y0 + y1) / 2)
-    for net, y in (("VSS", 0.0), ("VDD", template.MIDDLE), ("VSS", template.HEIGHT)):
-        canvas.box("Metal1_pin", 0, y - template.RAIL_WIDTH / 2, width, y + template.RAIL_WIDTH / 2)
-        canvas.label("Metal1_text", net, width / 2, y)
+    stage.pins(canvas, width, {
+        "CLK": (lower, x_clock, stripe_low, clock_y),
+        left_input: (lower, gate[1], stripe_low, gap_y),
+        right_input: (lower, gate[7], stripe_low, gap_y),
+        "Q_N": (lower, column[0], pair.strips[0][1], jog_low),
+        "Q": (lower, column[8], pair.strips[8][1], jog_low),
+    })
     return canvas
