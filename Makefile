@@ -57,4 +57,8 @@ test: all
 clean:
 	rm -rf build
 
-.PHONY: all views liberty verilog update test clean
+# C_S sizing study under build/study, against the figures of the last signoff run (make test)
+study: build/extracted/ready
+	$(PYTHON) -m keldyn.studies.cs_sizing
+
+.PHONY: all views liberty verilog update test clean study

@@ -45,11 +45,15 @@ Findings
        fast corner and the P stage from ΔV / (VDD − V_NL − \|Vt,p\|). Eq. 2
        is reported beside both as the reference's prediction, and the sizing
        code fails on a zero or negative denominator.
-     - C_S sizing study at every corner, with a hand calculation where V_NL
-       lies above the swing and a negative denominator that must fail. Not
-       built yet, milestone 0.1 (``todo:study:cs_sizing``). For the N stage,
-       the swing rows ``n_low_*`` in ``signoff/keldyn.limits.toml``, which run
-       ``benches/swing.sp`` after extraction at every corner (built).
+     - The C_S sizing study (``make study``, doc/cs_sizing.rst) at every
+       corner and slow cold, with ``tests/test_cs_sizing.py``: a hand
+       calculation where V_NL lies above the swing, and a zero and a
+       negative denominator that must fail. Eq. 2 misses the measured swing
+       by 23 % to 49 %. The bounded form gives the N swing within 6 % but
+       the N low level 25 % to 30 % low, because the clock and the tail add
+       charge to C_S, and the P difference within 2 % only at slow and
+       −40 °C, where the pull-up turns off. The swing rows ``n_low_*`` and
+       the nora rows ``p_diff_*`` hold the cells themselves.
    * - R2
      - The PMOS pre-discharge keeps a data history
      - The PMOS pre-discharge ends in subthreshold (0.43 to 0.47 V after
@@ -62,8 +66,13 @@ Findings
        the reference. The P low level is at most 0.05 V, and the first flip
        after 100 equal cycles must stay within 0.03 V of the difference with
        alternating data.
-     - History bench, first flip after 100 equal cycles at slow. Not built
-       yet, milestone 0.1 with kd_dyp_inv_1 (``todo:bench:history``).
+     - ``benches/history.sp`` and the row ``p_history_slow``: the first flip
+       after 100 equal cycles of the extracted N-then-P pair differs from
+       alternating data by −0.03 mV at slow and −40 °C and −0.01 mV at
+       125 °C. A scratch copy of the schematic with the PMOS pre-discharge
+       of the reference (not kept) gave −38 mV and −23 mV on the same bench.
+       The P low level rows ``p_low_*`` on ``benches/nora.sp`` hold it within
+       0.05 V of VSS (below 0.1 mV in every run).
    * - R3
      - The planted pre-discharge fault matched the fix
      - The fault tied M5 and M6 to CLK_B, which is the NMOS design itself.
@@ -72,8 +81,8 @@ Findings
      - high
      - The fault ties the gates of M5 and M6 of kd_dyp_inv_1 to CLK instead
        of CLK_B, in schematic and layout, and the logic check must fail.
-     - Planted fault ``p_predischarge_phase``. Not built yet, added with
-       kd_dyp_inv_1 in milestone 0.1 (``todo:fault:p_predischarge_phase``).
+     - Planted fault ``p_predischarge_phase`` (``tests/faults/``), which the
+       logic check catches.
    * - R4
      - The slow corner does not close at 500 MHz
      - In the lane the P-mux2 has three PMOS in series and does not move
@@ -84,9 +93,12 @@ Findings
      - 500 MHz is specified at typ. The slow-corner rate comes from the fmax
        bench on the lane with a provisional floor of 250 MHz, and the N low
        level is at most 0.30 V at slow.
-     - nora, lane and fmax benches at slow. Not built yet, the nora bench in
-       milestone 0.2 and the lane and fmax benches in milestone 0.3
-       (``todo:bench:nora``, ``todo:bench:lane``, ``todo:bench:fmax``).
+     - ``benches/nora.sp`` at slow, both temperatures, with the N outputs at
+       their maximum load: the P difference of the inverter pair is 0.461 V at
+       −40 °C and 0.670 V at 125 °C at 250 MHz (rows ``p_diff_slow_cold`` and
+       ``p_diff_slow_hot``). The
+       multiplexer lane and the fmax bench are not built yet, milestone 0.3
+       (``todo:bench:lane``, ``todo:bench:fmax``).
    * - R5
      - dr2cmos samples while the P outputs collapse
      - The latch takes the P outputs at the falling CLK edge, where the
@@ -98,7 +110,8 @@ Findings
        local clock turns M2 off and the pre-discharge on at the same CLK_B
        edge, one inverter delay after CLK.
      - Lane bench at every corner. Not built yet, milestone 0.3
-       (``todo:bench:lane``).
+       (``todo:bench:lane``). kd_dyp_inv_1 follows the fix: M2 and the
+       pre-discharge pair share the cell's CLK_B.
    * - R6
      - CMOS inputs can change during evaluation
      - At slow, sg13g2_dfrbp_1 switches its output 0.29 to 0.60 ns after the
@@ -275,9 +288,11 @@ the shortest simulation that shows it, and the table gives what that run printed
      - The slow swing rows also run at −40 °C (built). The P-type C_S is sized at the worst corner,
        slow cold included, and the P benches (history, nora, fmax, lane and the P swing rows) run
        slow at both temperatures.
-     - Slow swing rows at ``temp = [-40, 125]`` (built). P parts not built yet
-       (``todo:cell:kd_dyp_inv_1``, ``todo:spec:p_levels``, ``todo:bench:history``,
-       ``todo:bench:nora``, ``todo:bench:fmax``, ``todo:bench:lane``).
+     - Slow swing rows at ``temp = [-40, 125]``. kd_dyp_inv_1's C_S was sized at slow and −40 °C with
+       the extracted N inverter at its maximum load, and the nora rows ``p_diff_slow`` and the history
+       row run slow at both temperatures: the P difference is 0.461 V at −40 °C against 0.670 V at
+       125 °C. The fmax and lane benches are not built yet (``todo:bench:fmax``,
+       ``todo:bench:lane``).
 
 Review of the changes made with the first cells
 -----------------------------------------------
@@ -330,7 +345,11 @@ kept in the project. Where a finding was acted on, the run that shows the fix is
      - Load the held rows with the real P input, fan-out 2 and coupling once the P cell exists, then
        restate the held limit from what the P cells tolerate or limit the coupling in the routed
        check.
-     - Not built yet (``todo:spec:n_held_real_load``, ``todo:check:routed_load``).
+     - The held rows ``n_held_real_*`` on ``benches/nora.sp`` load the extracted N inverter with two
+       extracted kd_dyp_inv_1. With no routed load Q sags to −0.0523 V at typical, −0.0574 V at fast
+       and −0.0515 V at slow and −40 °C, past the limit, while Q_N stays within it. The miss stands in
+       ``signoff/pending``; the limit was not restated. Routed Q-Q_N coupling is not in the bench
+       (``todo:spec:n_held_coupling``, ``todo:check:routed_load``).
    * - C4
      - The P stage must be sized and tested at the N limit, not the unloaded N level
      - At slow cold the P difference fell from 0.29 V with an unloaded N driver to 0.22 V with 6 fF
@@ -338,7 +357,9 @@ kept in the project. Where a finding was acted on, the run that shows the fix is
      - high
      - Size the P C_S at slow cold against an N low level of 0.30 V, and run the P benches with the
        N outputs at their maximum load.
-     - Not built yet (``todo:cell:kd_dyp_inv_1``, ``todo:spec:p_levels``).
+     - Built. kd_dyp_inv_1 was sized at slow and −40 °C with the extracted N inverter at its maximum
+       load, and the nora rows run every corner with the N outputs at the load where the N low level
+       reaches its limit (at slow, per temperature). The P difference is at least 0.461 V.
    * - C5
      - No Liberty covers slow cold
      - At maximum load the P arc to a 0.2 V difference took 0.51 ns at 125 °C and 1.30 ns at −40 °C,
@@ -521,3 +542,88 @@ in the project; where a finding was acted on, the run or test that shows the fix
        not help, and a P input of 1 µm instead of 2 µm passed both rows.
      - ``n_charge_spread_inv_mismatch`` and ``n_charge_spread_buf_mismatch``; the buffer's miss is
        listed, and the P input width is a decision for kd_dyp_inv_1.
+
+Review of the P-type stage
+--------------------------
+
+kd_dyp_inv_1 differs from the plan in three ways: its input pair is an sg13_lv_pmos of 1.2 µm in one
+finger, smaller than the 2 µm stand-in that the N rows and the N max_capacitance were found with;
+M1 and M2 are 0.8 µm, since a larger M2 gave less swing; and its C_S is an sg13_lv_nmos of
+1.15 µm², sized at slow and −40 °C. A fresh reviewer, given the requirements, the architecture and
+this change, ran the extracted cells in ngspice (decks not kept). The table gives what those runs
+printed and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The P inverter's supply charge depended on the data
+     - With equal loads the P inverter drew 0.07 to 0.23 fC more per period for A = 1 than for
+       A = 0, against the ±0.1 fC the N cells are held to. The schematic gave 0.003 fC. The cause
+       was the pre-discharge gate bar and the CLK_B pad and strap beside Q (0.123 fF to CLK_B
+       against 0.003 fF on Q_N), which also made the P difference differ by 30 to 47 mV between
+       the data values.
+     - high
+     - The bar now runs under both outputs alike and the CLK_B pad and strap sit two tracks beyond
+       Q. The coupling is 0.060 fF against 0.012 fF, and the spread is 0.017 to 0.083 fC in the
+       rows below.
+     - Rows ``p_charge_spread_*`` on ``benches/nora.sp`` (the first P inverter on its own supply) at
+       every corner and slow cold, and the planted fault ``p_clock_b_beside_q``.
+   * - P2
+     - No row bounds the P inverter's charge
+     - A P inverter with M1's gate on CLK_B, so that C_S is never charged, passed the logic check
+       (run on signoff's logic deck with the netlist swapped), the nora and history rows, and drew
+       15.0 to 15.35 fC per period against 9.55 to 9.61 fC at slow and −40 °C. A C_S of 0.4 times
+       passed the logic check too, and only ``p_diff_slow_cold`` caught it (0.190 V).
+     - medium
+     - A row for the charge per period with a maximum, and a planted fault that bypasses C_S.
+     - Open (``todo:spec:p_charge``, ``todo:fault:p_cs_bypass``).
+   * - P3
+     - The N max_capacitance holds only if the P input is counted at its evaluating value
+     - One P input takes 1.46 to 1.72 fF over the N fall with CLK high and 1.09 to 1.10 fF with CLK
+       low. Counting the low value, or leaving the input out as static timing does while the P cell
+       has no Liberty, gives an N low level of 0.3048 V to 0.3175 V at slow and 0.4035 V to
+       0.4190 V at typical and fast.
+     - medium
+     - The P Liberty's input capacitance is the charge over the N swing with CLK high, at the worse
+       temperature.
+     - Open (``todo:view:liberty``).
+   * - P4
+     - The first nora rows loaded the N outputs past max_capacitance
+     - Two real P inputs and the full extra load of lib/keldyn_loads.csv gave N low levels of
+       0.4076 V at typical and 0.3236 V at slow and 125 °C, because that extra load was found with
+       one stand-in gate and the slow rows used the −40 °C extra at 125 °C.
+     - medium
+     - The rows' extra load is that of lib/keldyn_loads.csv less the excess of two P inputs over
+       the stand-in (0.64 to 0.86 fF, measured in the bench), per temperature at slow. The N low
+       rows under the real load run with 6 fF, as the swing rows do.
+     - Rows ``n_low_real`` and ``n_low_real_slow``, and the extra loads of the nora rows.
+   * - P5
+     - Unequal loads on a pair move the P inverter's charge too
+     - 1 fF more on the P output Q adds 0.42 fC at typical and 0.50 fC at fast. No extra load on
+       one N output against the maximum on the other moves the P inverter's spread to 1.6 fC.
+     - medium
+     - The routed check bounds the load difference of P output pairs as well (about 0.2 fF for
+       ±0.1 fC), and the supply bench gets an unequal-load case for the P cell.
+     - Open (``todo:check:routed_load``, ``todo:bench:supply``).
+   * - P6
+     - The sizing figure was a schematic one
+     - The 0.53 V P difference at slow and −40 °C came from a schematic probe. The extracted cell
+       gave 0.462 V with fan-out 1 and 0.432 V with fan-out 2 at the same point.
+     - low
+     - doc/p_stage.rst gives the extracted figures of the nora rows (0.461 V after the fix of P1).
+     - Rows ``p_diff_*``.
+
+The reviewer also ran, without a failure: a 300 ps CLK slew (0.422 V at slow cold), clock skew of
+−100 to +200 ps between the stages, 2 fF of coupling between the N outputs (0.446 V), a held N input
+sagged on purpose by up to 0.3 V, an N fall delayed 1.5 ns into a 2 ns evaluation (0.248 V), a
+100 ns evaluation at slow and 125 °C, the falling-edge overlap (the P difference stays above 0.10 V
+for 77 to 176 ps after CLK falls), the history of 100 equal cycles in both senses, and signoff's
+drc, lvs, lef, abutment, original and logic checks.

@@ -61,14 +61,15 @@ def build(name, rules, left_input, right_input):
         poly_contact(lower, x, pad_y, along="y")
         lower.box("Metal1", x - d.strip, stripe_low, x + d.strip, pad_y)
 
-    # Pre-discharge gates join in a bar over their Activ, out to a CLK_B pad beyond Q
-    x_clock_b = column[4] + template.TRACK_X
+    # Pre-discharge gates join in a bar over their Activ that runs under both outputs alike, out to a
+    # CLK_B pad two tracks beyond Q, so that Q and Q_N couple equally to CLK_B
+    x_clock_b = column[4] + 2 * template.TRACK_X
     bar_low = snap(g.nmos_low + DISCHARGE_WIDTH + rules["Gat.d"])
     bar_y = bar_low + LENGTH / 2
     discharge_gates = [x for net, x, length in discharge.gates.values()]
     for x in discharge_gates:
         lower.box("GatPoly", x - LENGTH / 2, g.nmos_low + DISCHARGE_WIDTH, x + LENGTH / 2, bar_low + LENGTH)
-    lower.box("GatPoly", discharge_gates[0] - LENGTH / 2, bar_low, x_clock_b, bar_low + LENGTH)
+    lower.box("GatPoly", rules["Gat.b"] / 2, bar_low, x_clock_b, bar_low + LENGTH)
     poly_contact(lower, x_clock_b, bar_y, along="y")
     clock_b_via = snap(bar_y + d.pad_cap + rules["M1.b"] + d.via_cap)
     lower.box("Metal1", x_clock_b - d.via_side, bar_y, x_clock_b + d.via_side, clock_b_via)

@@ -15,10 +15,16 @@ middle) and are placed beside sg13g2_stdcell in rows made with `-additional_site
 |---|---|---|---|
 | kd_dyn_inv_1 | Q = !A, Q_N = !A_N | Q = Q_N = 1 | 5.28 um by 7.56 um |
 | kd_dyn_buf_1 | Q = A, Q_N = A_N | Q = Q_N = 1 | 5.28 um by 7.56 um |
+| kd_dyp_inv_1 | Q = !A, Q_N = !A_N | Q = Q_N = 0 | 4.32 um by 7.56 um |
 
 Every signal is a differential pair (A and A_N, Q and Q_N), and each cell has one clock pin CLK.
-CLK_B is made inside the cell. The inputs must be complementary and must not change while CLK is
-high.
+CLK_B is made inside the cell. The inputs of an N-type cell (kd_dyn_*) must be complementary and
+must not change while CLK is high. A P-type cell (kd_dyp_*) takes its inputs from N-type outputs
+on the same clock: they are both high while CLK is low and one of them falls in evaluation, which is
+what lets the two stages cascade without a self-timed buffer. Never drive a P-type input from a
+kit cell, and never drive an N-type cell from another N-type cell on the same clock: both of its
+inputs start high, so both outputs fall (tests/cases/direct_nn.sp shows it). The P-type cells have
+no Liberty yet.
 
 ## Timing
 
@@ -55,6 +61,7 @@ tool. Two commands do all the set-up and the checks:
     make          # builds every view under build/: layouts, LEF, extracted netlists, Liberty, Verilog
     make test     # runs the tests, then signoff run signoff/keldyn.toml
 
+`make study` runs the C_S sizing study (doc/cs_sizing.rst) on the figures of the last `make test`.
 `make` characterises the cells at every corner, which takes a few minutes; `make WORKERS=2` limits
 the parallel ngspice runs. `make update` copies the rebuilt LEF, Liberty and Verilog over the
 committed files in `lef/`, `lib/` and `cells/`. Only a `signoff run` whose
