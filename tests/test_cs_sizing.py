@@ -1,4 +1,4 @@
-# C_S sizing study: its forms by hand, its reading of the signoff figures, and its measurements
+# C_S sizing study: its forms against worked arithmetic, its reading of the signoff figures, and its measurements
 
 import hashlib
 import json
@@ -30,9 +30,9 @@ def run_folder(tmp_path, report="report.json", values="values.csv"):
     return tmp_path
 
 
-# Sizing forms by hand
+# Sizing forms against worked arithmetic
 
-def test_n_stage_by_hand_with_the_level_above_the_swing():
+def test_n_stage_worked_example_with_the_level_above_the_swing():
     # VDD = 1.2 V, C_out = 10 fF, C_S = 5 fF:
     # V_NL = 1.2 * 10 / (5 + 10) = 0.8 V, so the swing is 1.2 - 0.8 = 0.4 V and V_NL lies above it.
     # Back: C_S = 10 * (1.2 - 0.8) / 0.8 = 5 fF.
@@ -45,7 +45,7 @@ def test_n_stage_by_hand_with_the_level_above_the_swing():
     assert cs_sizing.eq2_capacitance(10e-15, 0.8 / 3, 1.2, 0.4) == pytest.approx(5e-15)
 
 
-def test_p_stage_by_hand_with_the_level_above_the_swing():
+def test_p_stage_worked_example_with_the_level_above_the_swing():
     # VDD = 1.08 V, V_NL = 0.30 V, |Vt,p| = 0.45 V, C_S = 6 fF, C_out = 10 fF:
     # dV = 6 / 10 * (1.08 - 0.30 - 0.45) = 0.6 * 0.33 = 0.198 V, below V_NL = 0.30 V.
     # Back: C_S = 10 * 0.198 / 0.33 = 6 fF.
@@ -220,7 +220,7 @@ def test_probes_cut_every_group():
 
 # Threshold crossing
 
-def test_crossing_by_hand_and_without_one_crossing():
+def test_crossing_worked_example_and_without_one_crossing():
     sweep = numpy.array([0.0, 0.1, 0.2, 0.3])
     # 1e-7 A to 1e-5 A between 0.1 and 0.2 V: 1e-6 A lies half way in the logarithm, at 0.15 V
     current = numpy.array([1e-9, 1e-7, 1e-5, 1e-4])
