@@ -68,8 +68,8 @@ Findings
        alternating data.
      - ``benches/history.sp`` and the row ``p_history_slow``: the first flip
        after 100 equal cycles of the extracted N-then-P pair differs from
-       alternating data by −0.03 mV at slow and −40 °C and −0.01 mV at
-       125 °C. A scratch copy of the schematic with the PMOS pre-discharge
+       alternating data by −0.010 mV at slow and −40 °C and under 0.001 mV
+       at 125 °C. A scratch copy of the schematic with the PMOS pre-discharge
        of the reference (not kept) gave −38 mV and −23 mV on the same bench.
        The P low level rows ``p_low_*`` on ``benches/nora.sp`` hold it within
        0.05 V of VSS (below 0.1 mV in every run).

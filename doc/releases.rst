@@ -15,9 +15,11 @@ a ``todo:`` row in the pending list.
      - rule table, template, kd_dyn_inv_1, kd_dyn_buf_1, kd_dyp_inv_1, kd_dyn_mux2_1,
        kd_dyp_mux2_1, the swing bench, Liberty at three corners, the C_S sizing study and the
        routed block
-     - rule table, template, kd_dyn_inv_1, kd_dyn_buf_1 and the swing bench are built and pass
-       drc, abutment, lvs, pex, lef, original, logic, spec and faults; Liberty, the routed block,
-       the P-type and multiplexer cells and the study are pending
+     - rule table, template, kd_dyn_inv_1, kd_dyn_buf_1, kd_dyp_inv_1, the swing, nora and
+       history benches and the C_S sizing study are built, and the three cells pass drc, abutment,
+       lvs, pex, lef, original, logic and faults; the N cells have Liberty at three corners. Open:
+       the N held level under the real P inputs and two mismatch rows (listed misses), the P cells'
+       Liberty, the multiplexer cells and the routed block
    * - 0.2
      - kd_dyn_and2_1, kd_dyp_and2_1, kd_dyn_stb_1, kd_mcml_inv_1, kd_dr2cmos_1 and the cascade
        benches
