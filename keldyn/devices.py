@@ -105,23 +105,12 @@ def mos_row(canvas, x, y0, width, pattern, contacts_at=None, align=None):
     contacts_at = contacts_at or {}
     if align is not None:
         index, target = align
-        x = rules.snap(target - column_offsets(rules, pattern)[index])
+        x = rules.snap(target - walk(rules, pattern, 0.0)[0][index][1])
     row = Row()
-    cursor = x
-    half = rules["Cnt.a"] / 2
-    for index, entry in enumerate(pattern):
-        if index % 2 == 0:
-            name, wide_before, wide_after = entry if isinstance(entry, tuple) else (entry, 0.0, 0.0)
-            before = rules["Cnt.c"] if index == 0 else rules["Cnt.f"] + wide_before
-            after = rules["Cnt.c"] if index == len(pattern) - 1 else rules["Cnt.f"] + wide_after
-            centre = cursor + before + half
-            row.columns[index] = (name, rules.snap(centre))
-            cursor = centre + half + after
-        else:
-            name, length = entry
-            row.gates[index] = (name, rules.snap(cursor + length / 2), length)
-            cursor += length
-    row.activ = canvas.box("Activ", x, y0, cursor, y0 + width)
+    columns, gates, end = walk(rules, pattern, x)
+    row.columns = {index: (name, rules.snap(centre)) for index, (name, centre) in columns.items()}
+    row.gates = {index: (name, rules.snap(centre), length) for index, (name, centre, length) in gates.items()}
+    row.activ = canvas.box("Activ", x, y0, end, y0 + width)
 
     # Gates cross the strip with the end cap on both sides
     for name, centre, length in row.gates.values():
@@ -138,20 +127,23 @@ def mos_row(canvas, x, y0, width, pattern, contacts_at=None, align=None):
     return row
 
 
-def column_offsets(rules, pattern):
-    """Column centres of a row pattern, measured from the left edge of its Activ."""
-    offsets, cursor = {}, 0.0
+def walk(rules, pattern, x):
+    """Column and gate centres of a row pattern whose Activ starts at x, and where the Activ ends."""
+    columns, gates, cursor = {}, {}, x
     half = rules["Cnt.a"] / 2
     for index, entry in enumerate(pattern):
         if index % 2 == 0:
             name, wide_before, wide_after = entry if isinstance(entry, tuple) else (entry, 0.0, 0.0)
             before = rules["Cnt.c"] if index == 0 else rules["Cnt.f"] + wide_before
             after = rules["Cnt.c"] if index == len(pattern) - 1 else rules["Cnt.f"] + wide_after
-            offsets[index] = cursor + before + half
-            cursor = offsets[index] + half + after
+            centre = cursor + before + half
+            columns[index] = (name, centre)
+            cursor = centre + half + after
         else:
-            cursor += entry[1]
-    return offsets
+            name, length = entry
+            gates[index] = (name, cursor + length / 2, length)
+            cursor += length
+    return columns, gates, cursor
 
 
 def mos_cap(canvas, x, y0, width, length, fingers, gate, terminal):

@@ -4,16 +4,14 @@ import math
 
 from keldyn import template
 from keldyn.cells import stage
-from keldyn.devices import mos_cap, mos_row, poly_contact, via1
+from keldyn.devices import mos_row, poly_contact, via1
 
 # Device sizes in um, matched by the schematics in cells/
 PAIR_WIDTH = 1.20
 DISCHARGE_WIDTH = 0.30
 SWITCH_WIDTH = 0.80
-CLOCK_N_WIDTH = 0.96
 CAP_WIDTH = 0.96
 CAP_LENGTH = 0.60
-CAP_FINGERS = 2
 LENGTH = 0.13
 SITES = 9
 
