@@ -3,8 +3,8 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 N_CELLS := kd_dyn_inv_1 kd_dyn_buf_1
-P_CELLS := kd_dyp_inv_1
-CELLS := $(N_CELLS) $(P_CELLS)
+P_CELLS := kd_dyp_inv_1 kd_dyp_mux2_1
+CELLS := $(N_CELLS) $(P_CELLS) kd_dyn_mux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 WORKERS ?= $(shell nproc)
 SOURCES := $(wildcard keldyn/*.py keldyn/cells/*.py) layout/rules.toml

@@ -27,5 +27,5 @@ M18 XB_N B_N TAIL VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 M1 TAIL CLK CS VSS sg13_lv_nmos m=1 w=1.920u l=130.00n ng=2
 M2 CS CLK_B VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 * C_S, in inversion while CS stays below the N low level
-MCS VDD CS VDD VDD sg13_lv_pmos m=1 w=7.200u l=770.00n ng=6
+MCS VDD CS VDD VDD sg13_lv_pmos m=1 w=7.200u l=870.00n ng=6
 .ENDS

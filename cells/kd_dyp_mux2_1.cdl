@@ -27,5 +27,5 @@ M18 XB_N B_N TAIL VDD sg13_lv_pmos m=1 w=1.200u l=130.00n ng=1
 M1 CS CLK VDD VDD sg13_lv_pmos m=1 w=1.200u l=130.00n ng=1
 M2 TAIL CLK_B CS VDD sg13_lv_pmos m=1 w=1.200u l=130.00n ng=1
 * C_S, in inversion while CS stays above the P pull-up's turn-off point
-MCS VSS CS VSS VSS sg13_lv_nmos m=1 w=6.000u l=600.00n ng=6
+MCS VSS CS VSS VSS sg13_lv_nmos m=1 w=1.920u l=1.880u ng=2
 .ENDS

@@ -152,3 +152,31 @@ def mos_cap(canvas, x, y0, width, length, fingers, gate, terminal):
     for _ in range(fingers):
         pattern += [(gate, length), terminal]
     return mos_row(canvas, x, y0, width, pattern)
+
+
+def mos_stack(canvas, x, y0, width, pattern):
+    """A row of transistors turned on its side: one Activ strip centred on x, bottom to top from y0.
+
+    pattern is as for mos_row, with gates running along x. Columns and gates hold y centres,
+    and each diffusion gets one row of contacts without a Metal1 strip.
+    """
+    rules = canvas.rules
+    row = Row()
+    columns, gates, end = walk(rules, pattern, y0)
+    row.columns = {index: (name, rules.snap(centre)) for index, (name, centre) in columns.items()}
+    row.gates = {index: (name, rules.snap(centre), length) for index, (name, centre, length) in gates.items()}
+    row.activ = canvas.box("Activ", x - width / 2, y0, x + width / 2, end)
+
+    # Gates cross the strip with the end cap on both sides
+    for name, centre, length in row.gates.values():
+        canvas.box("GatPoly", x - width / 2 - rules["Gat.c"], centre - length / 2,
+                   x + width / 2 + rules["Gat.c"], centre + length / 2)
+
+    # One row of contacts for each diffusion
+    size, pitch = rules["Cnt.a"], rules["Cnt.a"] + rules["Cnt.b"]
+    count = contact_count(rules, width)
+    left = rules.snap(x - (size + (count - 1) * pitch) / 2)
+    for name, centre in row.columns.values():
+        for index in range(count):
+            canvas.box("Cont", left + index * pitch, centre - size / 2, left + index * pitch + size, centre + size / 2)
+    return row

@@ -28,11 +28,15 @@ class Spacing:
         self.track_clear = rules.snap(template.TRACK_X - self.to_contact)
 
 
-def landing(canvas, x, y):
-    """A square Metal1 patch that meets the Metal1 minimum area by itself."""
+def landing(canvas, x, y, width=None):
+    """A Metal1 patch that meets the Metal1 minimum area by itself, square or of the given width."""
     rules = canvas.rules
-    side = math.ceil(math.sqrt(rules["M1.d"]) / rules.grid - 1e-9) * rules.grid
-    canvas.box("Metal1", x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+    if width is None:
+        side = math.ceil(math.sqrt(rules["M1.d"]) / rules.grid - 1e-9) * rules.grid
+        canvas.box("Metal1", x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+        return
+    height = math.ceil(rules["M1.d"] / width / rules.grid - 1e-9) * rules.grid
+    canvas.box("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def pins(canvas, width, stripes):
