@@ -81,7 +81,7 @@ Levels
 ------
 
 Measured by the swing rows of ``signoff run signoff/keldyn.toml`` on the extracted cells, 10 ps before
-the clock edge, at each corner's rated clock (500 MHz at typical and fast, 250 MHz at slow).
+the clock edge, at each corner's rated clock, 500 MHz at every corner (doc/multiplexers.rst).
 
 .. list-table::
    :header-rows: 1

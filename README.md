@@ -16,15 +16,20 @@ middle) and are placed beside sg13g2_stdcell in rows made with `-additional_site
 | kd_dyn_inv_1 | Q = !A, Q_N = !A_N | Q = Q_N = 1 | 5.28 um by 7.56 um |
 | kd_dyn_buf_1 | Q = A, Q_N = A_N | Q = Q_N = 1 | 5.28 um by 7.56 um |
 | kd_dyp_inv_1 | Q = !A, Q_N = !A_N | Q = Q_N = 0 | 4.32 um by 7.56 um |
+| kd_dyn_mux2_1 | Q = S ? B : A, Q_N = S ? B_N : A_N | Q = Q_N = 1 | 8.64 um by 7.56 um |
+| kd_dyp_mux2_1 | Q = S ? B : A, Q_N = S ? B_N : A_N | Q = Q_N = 0 | 8.64 um by 7.56 um |
 
 Every signal is a differential pair (A and A_N, Q and Q_N), and each cell has one clock pin CLK.
 CLK_B is made inside the cell. The inputs of an N-type cell (kd_dyn_*) must be complementary and
-must not change while CLK is high. A P-type cell (kd_dyp_*) takes its inputs from N-type outputs
-on the same clock: they are both high while CLK is low and one of them falls in evaluation, which is
-what lets the two stages cascade without a self-timed buffer. Never drive a P-type input from a
-kit cell, and never drive an N-type cell from another N-type cell on the same clock: both of its
-inputs start high, so both outputs fall (tests/cases/direct_nn.sp shows it). The P-type cells have
-no Liberty yet.
+must not change while CLK is high, and so must the select pair S and S_N of kd_dyp_mux2_1. The
+other inputs of a P-type cell (kd_dyp_*) come from N-type outputs on the same clock: they are both
+high while CLK is low and one of them falls in evaluation, which is what lets the two stages cascade
+without a self-timed buffer. Never drive a P-type data input from a kit cell, and never drive an
+N-type cell from another N-type cell on the same clock: both of its inputs start high, so both
+outputs fall (tests/cases/direct_nn.sp shows it).
+
+Two kd_dyn_mux2_1 feeding one kd_dyp_mux2_1 make a 4:1 lane. Every corner is rated at 500 MHz, at
+most 80 % of the lane's highest clock rate there (doc/multiplexers.rst).
 
 ## Timing
 
