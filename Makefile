@@ -3,8 +3,11 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 N_CELLS := kd_dyn_inv_1 kd_dyn_buf_1
-P_CELLS := kd_dyp_inv_1 kd_dyp_mux2_1
-CELLS := $(N_CELLS) $(P_CELLS) kd_dyn_mux2_1
+P_CELLS := kd_dyp_inv_1
+
+# Cells drawn and extracted but not characterised yet: their models go across unchanged
+MODELS := kd_dyn_mux2_1 kd_dyp_mux2_1
+CELLS := $(N_CELLS) $(P_CELLS) $(MODELS)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 WORKERS ?= $(shell nproc)
 SOURCES := $(wildcard keldyn/*.py keldyn/cells/*.py) layout/rules.toml
@@ -28,16 +31,17 @@ build/extracted/ready: build/gds/ready $(CELLS:%=cells/%.cdl)
 	signoff extract signoff/keldyn.toml $(CELLS)
 	touch $@
 
-# Liberty of every corner under build/lib; the P cells have none yet
+# Liberty of every corner under build/lib, the N cells in keldyn_CORNER.lib and the P cells in
+# keldyn_p_CORNER.lib
 build/lib/ready: build/extracted/ready $(CHARACTERISER)
-	$(PYTHON) -m keldyn.characterize $(N_CELLS) --workers $(WORKERS)
+	$(PYTHON) -m keldyn.characterize $(N_CELLS) $(P_CELLS) --workers $(WORKERS)
 	touch $@
 
-# Verilog models with specify blocks from the typical Liberty, under build/verilog; the P
-# cells' models go across unchanged until they have Liberty
+# Verilog models with specify blocks from the typical Liberty of their kind, under build/verilog
 build/verilog/ready: build/lib/ready keldyn/specify.py $(CELLS:%=cells/%.v)
 	$(PYTHON) -m keldyn.specify build/lib/keldyn_typ_1p20V_25C.lib $(N_CELLS:%=cells/%.v) --out build/verilog
-	cp $(P_CELLS:%=cells/%.v) build/verilog/
+	$(PYTHON) -m keldyn.specify build/lib/keldyn_p_typ_1p20V_25C.lib $(P_CELLS:%=cells/%.v) --out build/verilog
+	cp $(MODELS:%=cells/%.v) build/verilog/
 	touch $@
 
 views: build/gds/ready

@@ -8,7 +8,8 @@ module kd_dyp_mux2_1 (A, A_N, B, B_N, S, S_N, CLK, Q, Q_N);
   input A, A_N, B, B_N, S, S_N, CLK;
   output Q, Q_N;
 
-  assign Q = CLK ? (S ? B : A) : 1'b0;
-  assign Q_N = CLK ? (S ? B_N : A_N) : 1'b0;
+  // Each output rises when the selected N input of the other sense falls, so Q = S ? B : A
+  assign Q = CLK ? (S ? ~B_N : ~A_N) : 1'b0;
+  assign Q_N = CLK ? (S ? ~B : ~A) : 1'b0;
 endmodule
 `endcelldefine

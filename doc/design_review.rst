@@ -390,7 +390,9 @@ kept in the project. Where a finding was acted on, the run that shows the fix is
      - Set the lower slew threshold of each corner's N Liberty inside the swing with room at the
        limit, and characterise P inputs with an N cell as the driver.
      - Built: the N Liberty measures slews between 45 % and 85 % of VDD, 0.14 V to 0.19 V above the
-       limit of each corner. P inputs are not built yet (``todo:view:liberty``).
+       limit of each corner. The P data arcs are taken with kd_dyn_inv_1 as the driver
+       (doc/characterization.rst), and ``tests/test_cross_library.py`` holds OpenSTA to ngspice on
+       an N-to-P path.
    * - C8
      - OpenSTA has no per-pin thresholds and rescales slews between libraries
      - OpenSTA ignores ``output_signal_level``, and where driver and load libraries differ it
@@ -399,7 +401,8 @@ kept in the project. Where a finding was acted on, the run that shows the fix is
      - high
      - P cells and dr2cmos go into a Liberty with thresholds inside the P swing, so that no P output
        net crosses libraries, or the N-P-dr2cmos chain is timed as one model.
-     - Not built yet (``todo:view:liberty``).
+     - Built for the P cells: ``lib/keldyn_p_CORNER.lib`` with slews between 2 % and 10 % of VDD.
+       dr2cmos is not built yet (``todo:view:liberty``).
    * - C9
      - The flow would buffer an N-to-P net
      - repair_design buffers any net over max_capacitance or max_transition, which would put a kit
@@ -594,7 +597,8 @@ printed and what was done.
      - medium
      - The P Liberty's input capacitance is the charge over the N swing with CLK high, at the worse
        temperature.
-     - Open (``todo:view:liberty``).
+     - Built: the capacitance of A and A_N in ``lib/keldyn_p_CORNER.lib`` (1.54 to 1.79 fF, the
+       slow figure at 125 °C), measured with the stated load on the P outputs.
    * - P4
      - The first nora rows loaded the N outputs past max_capacitance
      - Two real P inputs and the full extra load of lib/keldyn_loads.csv gave N low levels of
@@ -627,3 +631,75 @@ sagged on purpose by up to 0.3 V, an N fall delayed 1.5 ns into a 2 ns evaluatio
 100 ns evaluation at slow and 125 °C, the falling-edge overlap (the P difference stays above 0.10 V
 for 77 to 176 ps after CLK falls), the history of 100 equal cycles in both senses, and signoff's
 drc, lvs, lef, abutment, original and logic checks.
+
+Review of the multiplexers
+--------------------------
+
+The two multiplexers depart from the textbook DyCML multiplexer: each output reaches the tail
+through two series paths of a select and a data device, and the four inner nodes are precharged
+(N) or pre-discharged (P) every cycle, so that every evaluation moves one output and two inner
+nodes (doc/multiplexers.rst). The slow corner is rated at 500 MHz from the lane's fmax. A fresh
+reviewer, given the requirements, the architecture, the schematics, the benches and the rows, ran
+schematic cases in ngspice (decks not kept in the project). The table gives what those runs
+printed, what was done, and the extracted figures of ``signoff run signoff/keldyn.toml --only spec``
+after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The P multiplexer's charge follows the select value when its two N drivers carry different
+       loads
+     - Two N multiplexers driving the P multiplexer, 6 fF more on the B pair, slow and −40 °C:
+       every S = 0 cycle drew 18.70 fC and every S = 1 cycle 17.64 fC, a spread of 1.07 fC, while
+       the P difference (0.73 V) passed. With equal loads the spread was 0.001 fC. At slow the
+       P stage ends evaluation at its pull-up's turn-off, so its charge follows the low level of
+       the selected driver, and the two drivers of a lane sit at different distances.
+     - high
+     - ``benches/pmux.sp`` loads each data pair on its own (askew, bskew), and rows with 6 fF more
+       on one pair in either order run at every corner and slow cold. After extraction they miss:
+       2.34 fC at slow and −40 °C, 0.67 fC at slow and 125 °C, 0.034 to 0.045 fC at typical and
+       fast. Not fixed: it needs a P multiplexer that ends evaluation on equal levels, or N-to-P
+       nets matched in load.
+     - Rows ``p_mux_charge_spread_skew_*``, open (``keldyn:spec:p_mux_charge_spread_skew_*``,
+       ``todo:check:routed_load``).
+   * - M2
+     - A late data edge breaks the N multiplexer's charge while its output stays correct
+     - Data edges 70 ps or less before CLK rises at slow and −40 °C with 6 fF: spread 0.130 fC at
+       70 ps, 0.807 fC at 10 ps, with every cycle correct and every level within its limit. A
+       late B edge adds 0.40 fC whether B is selected or not, since the data devices sit next to
+       the tail and a third inner node discharges. A late select edge alone gave 0.010 fC.
+     - medium
+     - The data inputs' setup in Liberty must cover the charge, not only the output, and the mux
+       bench needs a run with the data edges at that setup.
+     - Open (``todo:spec:n_mux_setup_charge``).
+   * - M3
+     - The slow corner had no fmax row and kept the provisional clock
+     - The rows judged fmax at typical and fast only, and slow kept 250 MHz. A search in which no
+       trial passed printed 200 MHz, a rate it never simulated.
+     - medium
+     - ``fmax_slow`` at 125 °C and −40 °C, the slow corner rated at 500 MHz from 669 MHz at
+       −40 °C, and fmax printed as 0 when no trial passes.
+     - Rows ``fmax_*``; ``tests/test_lane_bench.py``.
+   * - M4
+     - The N multiplexer's high, held, correct and spread rows had no slow cold run
+     - Coverage only: they passed at slow and −40 °C (spread 0.002 to 0.003 fC, held +0.016 V in
+       the schematic).
+     - low
+     - Rows at slow and −40 °C.
+     - Rows ``n_mux_*_slow_cold``.
+
+The reviewer also ran, without a failure: the S1 select of the P multiplexer moving right after CLK
+falls (the decision window went from 130 ps to 114 ps at typical, the end-of-evaluation difference
+did not change), a late P select (0.012 fC at typical, 0.026 fC at slow cold), 100 equal cycles
+and a flip (0.8695 V against the alternating 0.8695 V at slow cold), one P multiplexer input
+against the stand-in gate as the N load (0.288 to 0.299 V against 0.294 V), a 50 MHz scan of the
+lane against the bisection, and a check that the 140-cycle sequence holds all 64 ordered (S, A, B)
+pairs.

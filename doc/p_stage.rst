@@ -117,8 +117,8 @@ plus none or the extra load at which the N low level reaches its limit. The diff
      - 0.911 V
      - 0.20 V
 
-The extra N load is 13.868 fF at typical, 10.876 fF at fast, 7.421 fF at slow and 125 °C and
-8.800 fF at slow and −40 °C. It is the extra load of lib/keldyn_loads.csv less the 0.64 to 0.86 fF
+The extra N load is 13.868 fF at typical, 10.876 fF at fast, 7.538 fF at slow and 125 °C and
+8.858 fF at slow and −40 °C. It is the extra load of lib/keldyn_loads.csv less the 0.64 to 0.86 fF
 by which two P inputs exceed the one stand-in gate that max_capacitance was found with. Before CLK
 rises both P outputs are within 0.02 mV of VSS. The output that does not rise ends evaluation 33 to
 55 mV below VSS, pushed down by CLK_B through the pre-discharge devices as they turn off, and that

@@ -91,8 +91,12 @@ P-type outputs rise only a few hundred millivolts, so no library-wide threshold 
 that also suits the kit's cells lies inside their swing. OpenSTA accepted a per-pin
 ``output_signal_level`` with its own ``voltage_map`` without complaint, and the review of the changes
 found that OpenSTA ignores it and rescales slews linearly where the driving and the loaded pin come
-from libraries with different thresholds (finding C8). The P cells and dr2cmos will therefore sit in
-a Liberty of their own with thresholds inside the P swing, so that no P output net crosses
-libraries. Where signoff cannot judge a reduced-swing P pin, the item stays pending with a reason
-that starts with 'tool:', and an own bench compares the Liberty arc with ngspice at that pin's
-mid-swing.
+from libraries with different thresholds (finding C8). The P cells therefore sit in a Liberty of
+their own, ``lib/keldyn_p_CORNER.lib``, with output thresholds inside the P swing (6 % of VDD for
+delays, 2 % and 10 % for slews) and the input delay threshold of the N outputs (50 %), and dr2cmos
+will join them, so that no P output net crosses libraries. OpenSTA then times an N output into a P
+input as the P tables were taken (doc/characterization.rst). Signoff's liberty check passes the P
+library, and its arcs check passes the P cell's CLK arcs, capacitance, energy and leakage, but it
+drives a P data input with a straight ramp between the N levels and takes the input thresholds as
+shares of those levels, so the P data arcs stay pending with a reason that starts with 'tool:'.
+``tests/test_cross_library.py`` and ``tests/test_characterize.py`` compare them with ngspice.

@@ -219,7 +219,11 @@ def related_pins(timing, where):
 
 
 def cell_tables(library, name):
-    """Delay tables by (input, output) and constraint tables by (kind, edge, data, clock) of one cell."""
+    """Delay tables by (input, output) and edge, and constraint tables by (kind, edge, data, clock) of one cell.
+
+    An input may reach an output through several arcs, each under its own condition, and an arc may
+    hold one edge only, as a P-type data input that only ever makes its output rise.
+    """
     cell = library.named("cell", name)
     if cell is None:
         raise ValueError(f"{library.source}: has no cell {name}")
@@ -234,13 +238,11 @@ def cell_tables(library, name):
 
                 # Collect the delay arcs
                 if {"cell_rise", "cell_fall"} & set(tables):
-                    if not {"cell_rise", "cell_fall"} <= set(tables):
-                        raise ValueError(f"{where} timing (line {timing.line}): needs both cell_rise and cell_fall")
                     for related in related_pins(timing, where):
-                        if (related, pin_name) in delays:
-                            raise ValueError(f"{where}: has more than one delay arc from {related}")
-                        delays[related, pin_name] = {edge: read_table(tables[f"cell_{edge}"], library, where)
-                                                     for edge in ("rise", "fall")}
+                        found = delays.setdefault((related, pin_name), {"rise": [], "fall": []})
+                        for edge in ("rise", "fall"):
+                            if f"cell_{edge}" in tables:
+                                found[edge].append(read_table(tables[f"cell_{edge}"], library, where))
 
                 # Collect setup and hold
                 elif timing_type in CHECKS:
@@ -324,31 +326,39 @@ def specify_block(library, name, scale, step):
     _, time, load = liberty_units(library)
     lines = ["  specify"]
 
-    # Write the path delays
+    # Write the path delays, each the larger entry where several arcs join the same pins
     for (related, output), tables in delays.items():
-        rise, positions, points = tables["rise"].entry(DELAY_ENTRY)
-        fall, fall_positions, _ = tables["fall"].entry(DELAY_ENTRY)
-        if fall_positions != positions or tables["fall"].axes != tables["rise"].axes:
-            raise ValueError(f"{tables['fall'].where}: has other indices than cell_rise")
-        if min(rise, fall) < 0:
-            raise ValueError(f"{tables['rise'].where}: a path delay of ({related} => {output}) is negative")
-        lines += [f"    // cell_rise and cell_fall at input slew {number(points['input_net_transition'])} {time} "
-                  f"and load {number(points['total_output_net_capacitance'])} {load} "
-                  f"(index_1[{positions[0]}], index_2[{positions[1]}])",
-                  f"    ({related} => {output}) = ({rounded(rise * scale, step)}, {rounded(fall * scale, step)});"]
+        entries = {edge: max((table.entry(DELAY_ENTRY) + (table,) for table in found), key=lambda entry: entry[0])
+                   for edge, found in tables.items() if found}
+        (value, positions, points, table), *others = entries.values()
+        for other in others:
+            if other[1] != positions or other[3].axes != table.axes:
+                raise ValueError(f"{other[3].where}: has other indices than {table.kind}")
+        if min(entry[0] for entry in entries.values()) < 0:
+            raise ValueError(f"{table.where}: a path delay of ({related} => {output}) is negative")
+        count = max(len(found) for found in tables.values())
+        kinds = " and ".join(f"cell_{edge}" for edge in entries)
+        larger = f", the larger of {count} arcs," if count > 1 else ""
+        lines.append(f"    // {kinds}{larger} at input slew {number(points['input_net_transition'])} {time} "
+                     f"and load {number(points['total_output_net_capacitance'])} {load} "
+                     f"(index_1[{positions[0]}], index_2[{positions[1]}])")
+        delay = ", ".join(rounded(entry[0] * scale, step) for entry in entries.values())
+        lines.append(f"    ({related} => {output}) = ({delay});" if len(entries) > 1 else f"    ({related} => {output}) = {delay};")
 
     # Write setup and hold, each the larger of its rise and fall constraints
     for (kind, edge, data, clock), tables in checks.items():
         entries = [table.entry(CHECK_ENTRY) + (table,) for table in tables]
         value, positions, points, table = max(entries, key=lambda entry: entry[0])
-        if value < 0:
-            raise ValueError(f"{table.where}: the {kind} of {data} is negative ({number(value)}), "
-                             f"which ${kind} cannot hold")
         larger = ", the larger of rise and fall," if len(tables) > 1 else ""
         lines.append(f"    // {kind}_{'rising' if edge == 'posedge' else 'falling'} {table.kind}{larger} "
                      f"at {clock} slew {number(points['related_pin_transition'])} {time} and {data} slew "
                      f"{number(points['constrained_pin_transition'])} {time} "
                      f"(index_1[{positions[0]}], index_2[{positions[1]}])")
+
+        # A negative limit, which ${kind} cannot hold, becomes the stricter 0
+        if value < 0:
+            lines.append(f"    // the entry is {number(value)} {time}; ${kind} takes no negative limit, so 0 stands in")
+            value = 0.0
         if kind == "setup":
             lines.append(f"    $setup({data}, {edge} {clock}, {rounded(value * scale, step)});")
         else:
@@ -406,8 +416,17 @@ def check(verilog_text, liberty):
             if None in values:
                 problems.append(f"{name}: cannot read the delays of {statement!r}")
                 continue
-            for edge, value in zip(("rise", "fall"), values * 2 if len(values) == 1 else values[:2]):
-                if not matches(value, [delays[related, output][edge]]):
+            tables = delays[related, output]
+            edges = [edge for edge in ("rise", "fall") if tables[edge]]
+            if len(values) == 1:
+                pairs = [(edge, values[0]) for edge in edges]
+            elif len(edges) < 2:
+                problems.append(f"{name}: ({related} => {output}) has two delays and Liberty only cell_{edges[0]}")
+                continue
+            else:
+                pairs = list(zip(("rise", "fall"), values[:2]))
+            for edge, value in pairs:
+                if not matches(value, tables[edge]):
                     problems.append(f"{name}: ({related} => {output}) {edge} {number(value)} is no entry of cell_{edge}")
 
         # Compare setup and hold
@@ -423,7 +442,7 @@ def check(verilog_text, liberty):
             seen.add(key)
             if key not in checks:
                 problems.append(f"{name}: ${kind} of {data} to {edge} {clock} has no {kind} table in Liberty")
-            elif not matches(value, checks[key]):
+            elif not matches(value, checks[key]) and not (value == 0 and min(min(table.values()) for table in checks[key]) < 0):
                 problems.append(f"{name}: ${kind} of {data} to {edge} {clock} {number(value)} is no entry of "
                                 f"its constraint tables")
         else:

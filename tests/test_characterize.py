@@ -2,6 +2,7 @@
 
 import csv
 import re
+import tomllib
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,9 +10,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from keldyn.characterize import constraints, corners, liberty, maxcap, measure, spice
+from keldyn.characterize import arcs, constraints, corners, liberty, maxcap, measure, spice
 from keldyn.characterize.__main__ import main as characterize
-from keldyn.characterize.cells import CELLS
+from keldyn.characterize.__main__ import swing
+from keldyn.characterize.cells import CELLS, N_DROP, N_LOW, P_HIGH, P_LOW, Cell
 
 import spicecases
 
@@ -20,12 +22,14 @@ CASES = ROOT / "tests" / "cases" / "characterize"
 CORNERS = {corner.name: corner for corner in corners.load(ROOT / "signoff" / "keldyn.limits.toml")}
 TYPICAL = CORNERS["typ_1p20V_25C"]
 SLOW = CORNERS["slow_1p08V_125C"]
+P_LIBRARY = ROOT / "lib" / "keldyn_p_typ_1p20V_25C.lib"
 
 
-def run_case(folder, name, corner, temp, params):
+def run_case(folder, name, corner, temp, params, cell=("kd_dyn_inv_1",)):
     """Run a case deck at a corner with its .param line replaced, and return its figures."""
     spice.prepare(folder)
-    shutil.copy(spicecases.extracted("kd_dyn_inv_1"), folder)
+    for netlist in cell:
+        shutil.copy(spicecases.extracted(netlist), folder)
     text = (CASES / name).read_text()
     text = text.replace("mos_tt", f"mos_{corner.process}")
     text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
@@ -39,15 +43,17 @@ def run_case(folder, name, corner, temp, params):
     return values
 
 
-def table_entry(path, pin, kind, index_1, index_2, timing_type=None):
-    """One value of a table of kd_dyn_inv_1 in a committed Liberty, read with plain patterns."""
+def table_entry(path, pin, kind, index_1, index_2, timing_type=None, cell_name="kd_dyn_inv_1", related=None):
+    """One value of a table of a cell in a committed Liberty, read with plain patterns."""
     text = Path(path).read_text()
-    cell = text[text.index("cell (kd_dyn_inv_1)"):]
+    cell = text[text.index(f"cell ({cell_name})"):]
     cell = cell[:cell.index("\n  cell (") if "\n  cell (" in cell else len(cell)]
     pin_text = cell[cell.index(f"pin ({pin})"):]
     pin_text = pin_text[:pin_text.index("\n    }\n") + 1]
     if timing_type:
         pin_text = pin_text[pin_text.index(f"timing_type : {timing_type};"):]
+    if related:
+        pin_text = pin_text[pin_text.index(f'related_pin : "{related}";'):]
     table = pin_text[pin_text.index(f"{kind} ("):]
     table = table[:table.index("}")]
     indices = [[float(word) for word in found.split(",")] for found in re.findall(r'index_\d \("([^"]+)"\)', table)]
@@ -63,8 +69,11 @@ def test_crossing_interpolates_and_fails_without_one():
     assert measure.crossing(time, wave, 0.5, +1) == pytest.approx(0.5)
     assert measure.crossing(time, wave, 0.5, -1) == pytest.approx(1.5)
     assert measure.crossing(time, wave, 0.5, +1, after=1.0) == pytest.approx(2.5)
+    assert measure.crossing(time, wave, 0.5, +1, after=1.0, before=2.51) == pytest.approx(2.5)
     with pytest.raises(measure.MeasureError):
         measure.crossing(time, wave, 1.5, +1)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, wave, 0.5, +1, after=1.0, before=2.49)
 
 
 def test_integral_by_hand_and_outside_the_run():
@@ -92,9 +101,32 @@ def test_missing_and_garbled_output_fail(tmp_path):
 def test_garbled_netlist_fails(tmp_path):
     folder = spice.prepare(tmp_path)
     (folder / "kd_dyn_inv_1.spice").write_text(".subckt kd_dyn_inv_1 A A_N\nX1 A A_N nothing_here\n.ends\n")
-    deck = constraints.deck(CELLS["kd_dyn_inv_1"], "setup_rising", "rise", TYPICAL, 25, 10e-12, 10e-12, steps=1)
+    deck = constraints.deck(CELLS["kd_dyn_inv_1"], "A", "setup_rising", "rise", TYPICAL, 25, 25e-12, 25e-12, steps=1)
     with pytest.raises(spice.SpiceError):
         spice.run(deck, folder)
+
+
+def test_garbled_p_netlist_fails(tmp_path):
+    folder = spice.prepare(tmp_path)
+    (folder / "kd_dyp_inv_1.spice").write_text(".subckt kd_dyp_inv_1 A A_N CLK\nX1 A CLK nothing_here\n.ends\n")
+    cell = CELLS["kd_dyp_inv_1"]
+    deck = arcs.p_deck(cell, "Q", {"A": 0}, {"A": 0}, TYPICAL, 25, 25e-12, [1e-15])
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, folder)
+
+
+def test_missing_and_garbled_p_output_fail(tmp_path):
+    printed = "driver = 1e-15\n"
+    with pytest.raises(spice.SpiceError):
+        arcs.p_evaluate(tmp_path, "Q", TYPICAL, 25e-12, [1e-15], printed)
+    (tmp_path / "load0.txt").write_text("0 1 2 3 4 5\n0 1 2 x 4 5\n" * 10)
+    with pytest.raises(spice.SpiceError):
+        arcs.p_evaluate(tmp_path, "Q", TYPICAL, 25e-12, [1e-15], printed)
+
+    # A run that stops short of its end
+    (tmp_path / "load0.txt").write_text("".join(f"{step * 1e-11:g} 0 1 0 0 0\n" for step in range(20)))
+    with pytest.raises(measure.MeasureError):
+        arcs.p_evaluate(tmp_path, "Q", TYPICAL, 25e-12, [1e-15], printed)
 
 
 def test_missing_netlist_stops_the_command(tmp_path):
@@ -111,10 +143,16 @@ def ngspice_verdict(tmp_path, expression, values):
     return spice.printed(spice.run("\n".join(lines), spice.prepare(tmp_path)))["verdict"]
 
 
-@pytest.mark.parametrize("lowest, final, expected", [
+@pytest.mark.parametrize("held, final, expected", [
     (1.15, 0.40, 1), (1.1499, 0.40, 0), (1.15, 0.4001, 0), (1.20, 0.20, 1)])
-def test_data_check_verdict_at_its_limits(tmp_path, lowest, final, expected):
-    assert ngspice_verdict(tmp_path, constraints.verdict(TYPICAL), {"lowest": lowest, "final": final}) == expected
+def test_data_check_verdict_at_its_limits(tmp_path, held, final, expected):
+    assert ngspice_verdict(tmp_path, constraints.verdict(TYPICAL), {"held": held, "final": final}) == expected
+
+
+@pytest.mark.parametrize("held, final, expected", [
+    (0.05, 0.25, 1), (0.0501, 0.25, 0), (0.05, 0.2499, 0), (-0.05, 0.90, 1)])
+def test_p_data_check_verdict_at_its_limits(tmp_path, held, final, expected):
+    assert ngspice_verdict(tmp_path, constraints.verdict(TYPICAL, "p"), {"held": held, "final": final}) == expected
 
 
 @pytest.mark.parametrize("q_low, qn_low, expected", [
@@ -128,28 +166,137 @@ def test_undecided_search_fails(tmp_path, monkeypatch):
     for printed in ("ends = 1 1\nresult = 1e-11\n", "ends = 0 0\nresult = 1e-11\n", "ends = 0 1\n"):
         monkeypatch.setattr(spice, "run", lambda deck, folder, printed=printed: printed)
         with pytest.raises(spice.SpiceError):
-            constraints.search(tmp_path, cell, "setup_rising", "rise", TYPICAL, 25, 10e-12, 10e-12)
+            constraints.search(tmp_path, cell, "A", "setup_rising", "rise", TYPICAL, 25, 25e-12, 25e-12)
     monkeypatch.setattr(spice, "run", lambda deck, folder: "ends = 0 1\nresult = 2.5e-11\n")
-    assert constraints.search(tmp_path, cell, "setup_rising", "rise", TYPICAL, 25, 10e-12, 10e-12) == pytest.approx(2.5e-11 + constraints.MARGIN)
+    assert constraints.search(tmp_path, cell, "A", "setup_rising", "rise", TYPICAL, 25, 25e-12, 25e-12) == pytest.approx(2.5e-11 + constraints.MARGIN)
 
 
 # The worse temperature in either order
 
 def test_worse_of_two_temperatures_in_both_orders():
-    hot = {"cell": {"pins": {"leakage": {"s": 5.0}}, "arcs": {"Q": {1: [{"fall_delay": 2.0}]}},
-                    "constraints": {"setup_rising": {"rise": {(1, 1): 3.0}}},
+    hot = {"cell": {"pins": {"leakage": {"s": 5.0}}, "arcs": {("Q", 0): {0: {1: [{"fall_delay": 2.0}]}}},
+                    "constraints": {"A": {"setup_rising": {"rise": {(1, 1): 3.0}}}},
                     "max_capacitance": {"capacitance": 10.0, "extra": 6.0, "level": 0.3}}}
-    cold = {"cell": {"pins": {"leakage": {"s": 1.0}}, "arcs": {"Q": {1: [{"fall_delay": 4.0}]}},
-                     "constraints": {"setup_rising": {"rise": {(1, 1): 1.0}}},
+    cold = {"cell": {"pins": {"leakage": {"s": 1.0}}, "arcs": {("Q", 0): {0: {1: [{"fall_delay": 4.0}]}}},
+                     "constraints": {"A": {"setup_rising": {"rise": {(1, 1): 1.0}}}},
                      "max_capacitance": {"capacitance": 12.0, "extra": 7.0, "level": 0.3}}}
     for order in ({125: hot, -40: cold}, {-40: cold, 125: hot}):
         cell = liberty.combine(order)["cell"]
         assert cell["pins"]["leakage"]["s"] == 5.0
-        assert cell["arcs"]["Q"][1][0]["fall_delay"] == 4.0
-        assert cell["constraints"]["setup_rising"]["rise"][(1, 1)] == 3.0
+        assert cell["arcs"][("Q", 0)][1][0]["fall_delay"] == 4.0
+        assert cell["constraints"]["A"]["setup_rising"]["rise"][(1, 1)] == 3.0
         assert cell["max_capacitance"]["capacitance"] == 10.0
     with pytest.raises(ValueError):
         liberty.combine({})
+
+
+def test_slowest_side_state_in_both_orders():
+    fast = {1: [{"data_delay": 2.0, "data_slew": 5.0, "high": 0.6}]}
+    slow = {1: [{"data_delay": 3.0, "data_slew": 4.0, "high": 0.5}]}
+    for sides in ({0: fast, 1: slow}, {0: slow, 1: fast}):
+        point = liberty.slowest_side({("Q", 0): sides})[("Q", 0)][1][0]
+        assert point == {"data_delay": 3.0, "data_slew": 5.0, "high": 0.5}
+
+
+def test_p_cell_without_constraints_or_load_limit_combines():
+    hot = {"p": {"pins": {"leakage": {"s": 1.0}}, "arcs": {("Q", 0): {0: {1: [{"high": 0.4, "data_delay": 1.0}]}}}}}
+    cold = {"p": {"pins": {"leakage": {"s": 1.0}}, "arcs": {("Q", 0): {0: {1: [{"high": 0.2, "data_delay": 2.0}]}}}}}
+    for order in ({125: hot, -40: cold}, {-40: cold, 125: hot}):
+        cell = liberty.combine(order)["p"]
+        assert set(cell) == {"pins", "arcs"}
+        assert cell["arcs"][("Q", 0)][1][0] == {"high": 0.2, "data_delay": 2.0}
+
+
+def p_wave(path, delays):
+    """A P run written as ngspice would, with straight edges that cross the thresholds at known delays."""
+    vdd, full = TYPICAL.vdd, 25e-12
+    (rise, fall, second, last), drive, stop = arcs.p_edges(full)
+    time = numpy.arange(0, stop + 1e-12, 0.5e-12)
+    clk = numpy.interp(time, [rise, rise + full, fall, fall + full, second, second + full, last, last + full],
+                       [0, vdd, vdd, 0, 0, vdd, vdd, 0])
+
+    # The driven pin falls at 20 V/ns from VDD to 0.2 V, through VDD/2 at middle
+    middle = drive + 100e-12
+    pin = numpy.interp(time, [middle - vdd / 2 / 20e9, middle + (vdd / 2 - 0.2) / 20e9], [vdd, 0.2])
+
+    # Q rises at 10 V/ns to 0.5 V and falls at 10 V/ns, crossing 6 % of VDD at the set delays
+    up = arcs.P.output * vdd / 10e9
+    down = (0.5 - arcs.P.output * vdd) / 10e9
+    up_1 = middle + delays["data"] - up
+    down_1 = fall + full / 2 + delays["fall_1"] - down
+    up_2 = second + full / 2 + delays["rise_2"] - up
+    down_2 = last + full / 2 + delays["fall_2"] - down
+    q = numpy.interp(time, [up_1, up_1 + 50e-12, down_1, down_1 + 50e-12, up_2, up_2 + 50e-12, down_2, down_2 + 50e-12],
+                     [0, 0.5, 0.5, 0, 0, 0.5, 0.5, 0])
+    numpy.savetxt(path / "load0.txt", numpy.column_stack([time, clk, pin, q, 0 * q, 0 * q]))
+
+
+def test_p_delays_from_known_edges_in_both_orders(tmp_path):
+    for first, second in ((40e-12, 70e-12), (70e-12, 40e-12)):
+        p_wave(tmp_path, {"data": 30e-12, "fall_1": first, "rise_2": 55e-12, "fall_2": second})
+        point = arcs.p_evaluate(tmp_path, "Q", TYPICAL, 25e-12, [1e-15], "driver = 2e-15\n")[0]
+        print(point)
+        assert point["data_delay"] == pytest.approx(30e-12, abs=0.05e-12)
+        assert point["clock_rise_delay"] == pytest.approx(55e-12, abs=0.05e-12)
+        assert point["clock_fall_delay"] == pytest.approx(70e-12, abs=0.05e-12)
+
+        # 2 % to 10 % of VDD at 10 V/ns, and the driven pin's 45 % to 85 % at 20 V/ns
+        assert point["data_slew"] == pytest.approx(arcs.P.span * TYPICAL.vdd / 10e9, rel=1e-3)
+        assert point["input_slew"] == pytest.approx(arcs.N.span * TYPICAL.vdd / 20e9, rel=1e-3)
+        assert point["high"] == pytest.approx(0.5) and point["driver"] == 2e-15
+
+
+def test_p_output_that_rises_only_after_clk_falls_fails(tmp_path):
+    # A P stage too slow to reach 6 % of VDD within its evaluation must not take its rise from the next one
+    (_, fall, _, _), drive, _ = arcs.p_edges(25e-12)
+    p_wave(tmp_path, {"data": fall - drive, "fall_1": 40e-12, "rise_2": 55e-12, "fall_2": 40e-12})
+    with pytest.raises(measure.MeasureError):
+        arcs.p_evaluate(tmp_path, "Q", TYPICAL, 25e-12, [1e-15], "driver = 1e-15\n")
+
+
+def test_p_run_without_the_driver_search_fails(tmp_path):
+    p_wave(tmp_path, {"data": 30e-12, "fall_1": 40e-12, "rise_2": 55e-12, "fall_2": 40e-12})
+    with pytest.raises(spice.SpiceError):
+        arcs.p_evaluate(tmp_path, "Q", TYPICAL, 25e-12, [1e-15], "")
+
+
+# What the characteriser knows of each cell
+
+def test_functions_and_conditions_of_each_cell():
+    functions = {name: (cell.function("Q"), cell.function("Q_N")) for name, cell in CELLS.items()}
+    assert functions == {
+        "kd_dyn_inv_1": ("!(CLK & A)", "!(CLK & A_N)"),
+        "kd_dyn_buf_1": ("!(CLK & A_N)", "!(CLK & A)"),
+        "kd_dyn_mux2_1": ("!(CLK & (A_N & S_N | B_N & S))", "!(CLK & (A & S_N | B & S))"),
+        "kd_dyp_inv_1": ("CLK & !A", "CLK & !A_N"),
+        "kd_dyp_mux2_1": ("CLK & (!A_N & !S | !B_N & !S_N)", "CLK & (!A & !S | !B & !S_N)"),
+    }
+    mux = CELLS["kd_dyp_mux2_1"]
+    assert mux.falling({"A": 1, "S": 0}) == ("A_N", ["A", "S_N", "!S"])
+    assert CELLS["kd_dyp_inv_1"].falling({"A": 0}) == ("A", ["A_N"])
+    assert CELLS["kd_dyn_buf_1"].literals({"A": 0}) == ["A_N", "!A"]
+    assert CELLS["kd_dyn_buf_1"].literals({"A": 0}, true_first=True) == ["!A", "A_N"]
+
+
+def test_multiplexers_switch_the_selected_input():
+    for name in ("kd_dyn_mux2_1", "kd_dyp_mux2_1"):
+        cell = CELLS[name]
+        for a, b, s in [(0, 1, 0), (1, 0, 0), (0, 1, 1), (1, 0, 1)]:
+            value = b if s else a
+            # An N output discharges to 0, and a P output charges to 1
+            expected = ("Q_N" if value else "Q") if cell.kind == "n" else ("Q" if value else "Q_N")
+            assert cell.switched({"A": a, "B": b, "S": s}) == expected
+    assert CELLS["kd_dyp_mux2_1"].switched({"A": None, "B": None, "S": 0}) is None
+    garbled = Cell("x", "n", ("A",), {"Q": [{"A": 1}], "Q_N": [{"A": 1}]})
+    with pytest.raises(ValueError):
+        garbled.switched({"A": 1})
+
+
+def test_levels_are_those_of_the_configuration():
+    with open(ROOT / "signoff" / "keldyn.toml", "rb") as handle:
+        entry = next(cell for cell in tomllib.load(handle)["cell"] if cell["name"] == "kd_dyp_inv_1")
+    assert entry["levels"]["A"] == [N_LOW, f"vdd - {N_DROP}"]
+    assert entry["levels"]["Q"] == [P_LOW, P_HIGH]
 
 
 # The committed Liberty against simulations written apart from the characteriser
@@ -163,6 +310,30 @@ def test_delay_against_a_second_simulation(tmp_path):
           f"cell_rise {rise} ns, ngspice {values['rise_delay'] * 1e9:.4f} ns")
     assert fall == pytest.approx(values["fall_delay"] * 1e9, rel=0.05)
     assert rise == pytest.approx(values["rise_delay"] * 1e9, rel=0.05)
+
+
+def test_p_delay_against_a_second_simulation(tmp_path):
+    # Read the A to Q rise and the CLK to Q fall along the slew axis at 3 fF
+    rows = {}
+    for related, kind in (("A", "cell_rise"), ("CLK", "cell_fall")):
+        rows[kind] = [table_entry(P_LIBRARY, "Q", kind, index, 2, cell_name="kd_dyp_inv_1", related=related)
+                      for index in range(5)]
+    slews = [slew for _, slew, _ in rows["cell_rise"]]
+    load = rows["cell_rise"][0][2]
+    assert load == pytest.approx(0.003)
+
+    # The N output's slew at the N thresholds, carried to the P thresholds as OpenSTA does
+    values = run_case(tmp_path, "p_data_to_q.sp", TYPICAL, 25, {"edge": "75p", "cdrive": "3f", "cload": f"{load}p"},
+                      cell=("kd_dyn_inv_1", "kd_dyp_inv_1"))
+    slew = values["a_slew"] * 1e9 * arcs.P.span / arcs.N.span
+    rise = numpy.interp(slew, slews, [value for value, _, _ in rows["cell_rise"]])
+    fall = rows["cell_fall"][1][0]
+    assert rows["cell_fall"][1][1] == pytest.approx(75e-3 * arcs.P.span)
+    print(f"A slew {slew:.5f} ns at the P thresholds: cell_rise {rise:.5f} ns, ngspice {values['rise_delay'] * 1e9:.5f} ns; "
+          f"CLK to Q cell_fall {fall} ns, ngspice {values['fall_delay'] * 1e9:.5f} ns; Q at {values['q_high']:.3f} V")
+    assert slews[0] < slew < slews[-1]
+    assert rise == pytest.approx(values["rise_delay"] * 1e9, rel=0.05)
+    assert fall == pytest.approx(values["fall_delay"] * 1e9, rel=0.05)
 
 
 def test_slow_table_is_the_worse_of_hot_and_cold(tmp_path):

@@ -145,15 +145,41 @@ def test_garbled_table_fails(tmp_path, old, new, message):
     assert result.returncode != 0 and message in result.stderr
 
 
-@pytest.mark.parametrize("removed, message", [
-    ("cell_rise|cell_fall", "has no cell_rise and cell_fall tables"),
-    ("cell_rise", "needs both cell_rise and cell_fall"),
-])
-def test_cell_without_delay_tables_fails(removed, message):
-    text = re.sub(rf"(?s)({removed}) \(delay_5x5\) \{{.*?\}}", "", LIBERTY.read_text())
+def test_cell_without_delay_tables_fails():
+    text = re.sub(r"(?s)(cell_rise|cell_fall) \(delay_5x5\) \{.*?\}", "", LIBERTY.read_text())
     stripped = specify.parse_liberty(text, "stripped.lib")
-    with pytest.raises(ValueError, match=message):
+    with pytest.raises(ValueError, match="has no cell_rise and cell_fall tables"):
         specify.generate(INVERTER.read_text(), stripped, "stripped.lib")
+
+
+def test_arc_of_one_edge_gives_one_delay():
+    # A P-type data input only ever makes its output rise, so its arc holds cell_rise alone
+    text = re.sub(r"(?s)cell_fall \(delay_5x5\) \{.*?\}", "", LIBERTY.read_text())
+    rising = specify.parse_liberty(text, "rising.lib")
+    written = specify.generate(INVERTER.read_text(), rising, "rising.lib")
+    print(written)
+    assert "// cell_rise at input slew 0.03 ns" in written
+    assert "(CLK => Q) = 0.202;" in written and "(CLK => Q_N) = 0.402;" in written
+    assert specify.check(written, rising) == []
+
+    # Two delays for an arc that has one edge are no entry of Liberty
+    changed = written.replace("(CLK => Q) = 0.202;", "(CLK => Q) = (0.202, 0.202);")
+    assert any("has two delays and Liberty only cell_rise" in problem for problem in specify.check(changed, rising))
+
+
+def test_several_arcs_give_the_larger_entry():
+    # A second arc from CLK to Q under another condition, as a multiplexer has one for each input
+    text = LIBERTY.read_text()
+    start = text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_sense : negative_unate;")
+    end = text.index("    pin (Q_N)")
+    arc = text[start:text.rindex("      }", start, end) + 8]
+    second = arc.replace('when : "A & !A_N";', 'when : "!A & A_N";').replace("0.2023", "0.2623").replace("0.1023", "0.0923")
+    doubled = specify.parse_liberty(text[:start] + arc + second + text[start + len(arc):], "doubled.lib")
+    written = specify.generate(INVERTER.read_text(), doubled, "doubled.lib")
+    print(written)
+    assert "cell_rise and cell_fall, the larger of 2 arcs," in written
+    assert "(CLK => Q) = (0.262, 0.102);" in written
+    assert specify.check(written, doubled) == []
 
 
 def test_small_delay_table_fails():
@@ -171,9 +197,15 @@ def test_module_without_endmodule_fails(library):
         specify.generate(text, library, "keldyn_specify_test.lib")
 
 
-def test_negative_hold_fails():
+def test_negative_hold_becomes_zero():
     text = LIBERTY.read_text().replace("0.121, 0.137, 0.123", "0.121, -0.137, 0.123")
     text = text.replace("0.124, 0.125, 0.126", "0.124, -0.125, 0.126")
     negative = specify.parse_liberty(text, "negative.lib")
-    with pytest.raises(ValueError, match="hold of A is negative"):
-        specify.generate(INVERTER.read_text(), negative, "negative.lib")
+    written = specify.generate(INVERTER.read_text(), negative, "negative.lib")
+    print(written)
+    assert "$hold(negedge CLK, A, 0.000);" in written
+    assert "the entry is -0.125 ns; $hold takes no negative limit, so 0 stands in" in written
+    assert specify.check(written, negative) == []
+
+    # Zero stands in only for a negative entry
+    assert specify.check(written, specify.parse_liberty(LIBERTY.read_text(), "plain.lib")) != []

@@ -1,7 +1,7 @@
 # Largest output load at which the N low level still meets its limit
 
 from keldyn.characterize import spice
-from keldyn.characterize.cells import PORTS
+from keldyn.characterize.arcs import levels
 from keldyn.characterize.constraints import low_limit
 
 EDGE = 20e-12
@@ -25,13 +25,17 @@ def verdict(corner):
 def deck(cell, corner, temp, steps=STEPS):
     """One run that checks the window's ends and bisects the extra load.
 
-    The clock and data follow the swing bench: Q's input is 1 in the fourth evaluation, where Q is
-    sampled, and 0 in the fifth, where Q_N is.
+    The clock and data follow the swing bench: the toggled pair discharges Q in the fourth evaluation,
+    where Q is sampled, and Q_N in the fifth, where Q_N is. The other pairs hold the base vector.
     """
     vdd = corner.vdd
     period = corner.tclk
-    nodes = [port.lower() if port not in ("Q", "Q_N") else f"{port.lower()}_pin" for port in PORTS]
-    q_first = "A" if cell.inputs["Q"] == "A" else "A_N"
+    nodes = [port.lower() if port not in ("Q", "Q_N") else f"{port.lower()}_pin" for port in cell.ports]
+    values = cell.base()
+    if cell.switched(values) != "Q":
+        values[cell.toggle] = 1 - values[cell.toggle]
+    toggle, toggle_n = cell.toggle.lower(), f"{cell.toggle.lower()}_n"
+    fixed = {pin: volts for pin, volts in levels(cell, values, vdd).items() if pin.lower() not in (toggle, toggle_n)}
     q_end, qn_end = 5 * period - 10e-12, 6 * period - 10e-12
     start = 4.5 * period
     clock = f"pulse(0 {vdd} {period / 2:.6g} {EDGE:.6g} {EDGE:.6g} {period / 2 - EDGE:.6g} {period:.6g})"
@@ -41,8 +45,9 @@ def deck(cell, corner, temp, steps=STEPS):
                         nodes) + [
         STATED,
         f"vclk clk 0 {clock}",
-        f"va a 0 {rising if q_first == 'A' else falling}",
-        f"va_n a_n 0 {falling if q_first == 'A' else rising}",
+        f"v{toggle} {toggle} 0 {rising if values[cell.toggle] else falling}",
+        f"v{toggle_n} {toggle_n} 0 {falling if values[cell.toggle] else rising}",
+    ] + [f"v{pin.lower()} {pin.lower()} 0 {volts:.6g}" for pin, volts in fixed.items()] + [
         "vmq q_pin q 0",
         "vmqn q_n_pin q_n 0",
         "xlq q vdd nload",

@@ -7,8 +7,9 @@ class MeasureError(RuntimeError):
     pass
 
 
-def crossing(time, value, level, direction, after=0.0):
-    """First time after `after` at which value crosses level rising (+1) or falling (-1)."""
+def crossing(time, value, level, direction, after=0.0, before=None):
+    """First time after `after` at which value crosses level rising (+1) or falling (-1), and before
+    `before` where that is given."""
     above = value > level
     if direction > 0:
         edges = numpy.nonzero(~above[:-1] & above[1:])[0]
@@ -21,7 +22,11 @@ def crossing(time, value, level, direction, after=0.0):
     index = edges[0]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    found = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    if before is not None and found > before:
+        sense = "rising" if direction > 0 else "falling"
+        raise MeasureError(f"no {sense} crossing of {level:.4g} V between {after:.4g} s and {before:.4g} s")
+    return found
 
 
 def value_at(time, value, at):

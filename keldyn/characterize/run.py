@@ -8,12 +8,17 @@ from pathlib import Path
 from keldyn.characterize import arcs, constraints, maxcap, pins, spice
 from keldyn.characterize.cells import CELLS
 
-SLEWS = [0.01e-9, 0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9]
-LOADS = [1e-15, 3e-15, 6e-15, 11e-15, 20e-15]
+# Edges of the grid as full 0 to VDD ramps; each library gives them as slews at its own thresholds,
+# so the N and P tables use the same edges (0.01 to 0.3 ns between 45 % and 85 % of VDD)
+RAMPS = [slew / arcs.N.span for slew in (0.01e-9, 0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9)]
 
-# Setup and hold grid: three CLK slews by every data slew
-CLOCK_SLEWS = [SLEWS[0], SLEWS[2], SLEWS[4]]
-DATA_SLEWS = SLEWS
+# Loads on each output. A P output at the slow corner and -40 C rises only 0.19 V with 8 fF and a
+# 0.40 V N low level ahead of it, and 0.07 V with 20 fF
+LOADS = {"n": [1e-15, 3e-15, 6e-15, 11e-15, 20e-15], "p": [1e-15, 2e-15, 3e-15, 5e-15, 8e-15]}
+
+# Setup and hold grid: three CLK edges by every data edge
+CLOCK_RAMPS = [RAMPS[0], RAMPS[2], RAMPS[4]]
+DATA_RAMPS = RAMPS
 
 _worker = {}
 
@@ -37,17 +42,24 @@ def job(task):
     if not (folder / f"{cell_name}.spice").exists():
         raise spice.SpiceError(f"no extracted netlist for {cell_name}")
     if kind == "arc":
-        output, slew = detail
-        spice.run(arcs.deck(cell, output, corner, temp, slew, LOADS), folder)
-        return task, arcs.evaluate(folder, cell, output, corner, slew, LOADS)
+        output, term, side, full = detail
+        values = cell.sides(cell.terms[output][term])[side]
+        loads = LOADS[cell.kind]
+        if cell.kind == "n":
+            spice.run(arcs.deck(cell, output, values, corner, temp, full, loads), folder)
+            return task, arcs.evaluate(folder, output, corner, full, loads)
+        if not (folder / f"{arcs.DRIVER}.spice").exists():
+            raise spice.SpiceError(f"no extracted netlist for {arcs.DRIVER}, which drives the P data inputs")
+        printed = spice.run(arcs.p_deck(cell, output, cell.terms[output][term], values, corner, temp, full, loads), folder)
+        return task, arcs.p_evaluate(folder, output, corner, full, loads, printed)
     if kind == "constraint":
-        check, edge, clock_slew, data_slew = detail
-        return task, constraints.search(folder, cell, check, edge, corner, temp, clock_slew, data_slew)
+        pair, check, edge, clock, data = detail
+        return task, constraints.search(folder, cell, pair, check, edge, corner, temp, clock, data)
     if kind == "maxcap":
         return task, maxcap.search(folder, cell, corner, temp)
     if kind == "pins":
         printed = spice.run(pins.deck(cell, corner, temp), folder)
-        return task, pins.evaluate(folder, printed, corner)
+        return task, pins.evaluate(folder, printed, cell, corner)
     raise ValueError(f"unknown job {kind}")
 
 
@@ -55,16 +67,21 @@ def tasks(cells, corners):
     for corner in corners:
         for temp in corner.temps:
             for name in cells:
+                cell = CELLS[name]
                 yield ("pins", name, corner, temp, None)
-                yield ("maxcap", name, corner, temp, None)
-                for check in constraints.WINDOWS:
-                    for edge in ("rise", "fall"):
-                        for clock_slew in CLOCK_SLEWS:
-                            for data_slew in DATA_SLEWS:
-                                yield ("constraint", name, corner, temp, (check, edge, clock_slew, data_slew))
-                for output in CELLS[name].inputs:
-                    for slew in SLEWS:
-                        yield ("arc", name, corner, temp, (output, slew))
+                if cell.kind == "n":
+                    yield ("maxcap", name, corner, temp, None)
+                for pair in cell.checked:
+                    for check in constraints.WINDOWS:
+                        for edge in ("rise", "fall"):
+                            for clock in CLOCK_RAMPS:
+                                for data in DATA_RAMPS:
+                                    yield ("constraint", name, corner, temp, (pair, check, edge, clock, data))
+                for output, terms in cell.terms.items():
+                    for term, values in enumerate(terms):
+                        for side in range(len(cell.sides(values))):
+                            for full in RAMPS:
+                                yield ("arc", name, corner, temp, (output, term, side, full))
 
 
 def _plain(value):
@@ -89,12 +106,12 @@ def run_all(cells, corners, netlists, root, workers):
             kind, name, corner, temp, detail = task
             entry = results.setdefault(corner.name, {}).setdefault(temp, {}).setdefault(name, {})
             if kind == "arc":
-                output, slew = detail
-                entry.setdefault("arcs", {}).setdefault(output, {})[slew] = value
+                output, term, side, full = detail
+                entry.setdefault("arcs", {}).setdefault((output, term), {}).setdefault(side, {})[full] = value
             elif kind == "constraint":
-                check, edge, clock_slew, data_slew = detail
-                table = entry.setdefault("constraints", {}).setdefault(check, {}).setdefault(edge, {})
-                table[(clock_slew, data_slew)] = value
+                pair, check, edge, clock, data = detail
+                table = entry.setdefault("constraints", {}).setdefault(pair, {}).setdefault(check, {})
+                table.setdefault(edge, {})[(clock, data)] = value
             elif kind == "maxcap":
                 entry["max_capacitance"] = value
             else:

@@ -33,12 +33,21 @@ most 80 % of the lane's highest clock rate there (doc/multiplexers.rst).
 
 ## Timing
 
-`lib/` holds one Liberty file per corner (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C). The
-outputs swing only from VDD down to about 0.2 to 0.4 V, so delays are taken at 50 % of VDD and slews
-between 45 % and 85 %, inside that swing. The slow tables hold the worse of 125 °C and −40 °C.
-Each output's max_capacitance is the largest load at which its low level still meets the interface
-budget, so keep N-to-P nets short and never buffer them. Use the slow library for setup and the fast
-one for hold, since the slow tables take the slower temperature.
+`lib/` holds two Liberty files per corner (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C):
+keldyn_CORNER.lib for the N-type cells and keldyn_p_CORNER.lib for the P-type cells. Read both. The
+N outputs swing only from VDD down to about 0.2 to 0.4 V, so the N library takes delays at 50 % of
+VDD and slews between 45 % and 85 %. The P outputs rise only a few hundred millivolts, so the P
+library takes output delays at 6 % of VDD and slews between 2 % and 10 %, and its input delays at
+50 %, where the N library's arrival times are. The slow tables hold the worse of 125 °C and −40 °C.
+Each N output's max_capacitance is the largest load at which its low level still meets the interface
+budget, so keep N-to-P nets short and never buffer them. Use the slow libraries for setup and the
+fast ones for hold, since the slow tables take the slower temperature. The two multiplexers have no
+Liberty yet (signoff/pending gives the reason).
+
+OpenSTA times an N output into a P input correctly (doc/characterization.rst shows how), but it
+extrapolates a P output into any pin or port of another library to that library's thresholds,
+which the P output never reaches. Read P arrival times at the P output pin, and let P outputs drive
+only P-library inputs.
 
 Two limits of OpenSTA with these cells are known. It checks max_capacitance on Q and Q_N only with a
 propagated clock or none, because the clock arcs carry an ideal clock onto the outputs. And
@@ -47,7 +56,8 @@ cycle, so it reports about twice the power; budget with the charge per period th
 `signoff sim signoff/keldyn.toml swing` prints (inv_charge, about 15 fC at typical with the stated
 load).
 
-A and A_N carry setup_rising and hold_falling checks to CLK. OpenSTA takes a hold_falling check
+Every input that a CMOS source drives (the inputs of the N-type cells and the select pair of a P-type
+multiplexer) carries setup_rising and hold_falling checks to CLK. OpenSTA takes a hold_falling check
 against the falling edge before the launching edge, which passes an input that a rising-edge flop
 changes in the middle of evaluation. Constrain every CMOS-driven data input of these cells with
 
@@ -83,7 +93,7 @@ built yet.
 | layout/rules.toml | the rules the generators draw to, checked against the kit's tables |
 | cells/ | CDL schematics and Verilog models |
 | lef/ | committed LEF abstracts and the site |
-| lib/ | committed Liberty of each corner, and the load limits behind max_capacitance |
+| lib/ | committed N and P Liberty of each corner, and the load limits behind max_capacitance |
 | benches/ | ngspice benches that signoff runs at every corner |
 | signoff/ | sign-off configuration, specification and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
