@@ -83,20 +83,20 @@ two slew thresholds do not lie between them. ``make`` printed:
      - Ends at or above
      - 2 % and 10 % of VDD
    * - typ_1p20V_25C
-     - SWING_TYP_START
-     - SWING_TYP_END
+     - −0.018 V
+     - 0.409 V
      - 0.024 V, 0.120 V
    * - slow_1p08V_125C
-     - SWING_SLOW_START
-     - SWING_SLOW_END
+     - −0.016 V
+     - 0.203 V
      - 0.022 V, 0.108 V
    * - fast_1p32V_m40C
-     - SWING_FAST_START
-     - SWING_FAST_END
+     - −0.019 V
+     - 0.544 V
      - 0.026 V, 0.132 V
 
-The lowest end levels belong to the heaviest load with the slowest N input, whose N driver ends
-above 0.40 V.
+The lowest end levels belong to 8 fF with the slowest N input, whose N driver ends at or above
+0.37 V.
 
 Arcs of the N-type cells
 ------------------------
@@ -141,32 +141,33 @@ the configuration allows A low while CLK is low (``legal = "A | A_N"`` for kd_dy
 inputs high at rest and never both low). The P multiplexer has these arcs for each of its two
 terms, from A_N and B_N to Q and from A and B to Q_N, with S and S_N in the condition. The side
 pair of a multiplexer arc is taken fallen, in both senses, and each table holds the worse of the
-two. A side pair at rest is faster: on a stand-in of kd_dyp_mux2_1 made from its schematic, A_N to
-Q took 94 ps with B at rest and 178 ps with B fallen at typical (3 fF, 75 ps edges), because the
-fallen pair's inner node shares the charge of C_S.
+two. A side pair at rest is faster: on a stand-in of kd_dyp_mux2_1 made from its schematic, an
+early run with a straight input edge took 94 ps from A_N to Q with B at rest and 178 ps with B
+fallen (typical, 1 fF, 75 ps edge), because the fallen pair's inner node shares the charge of C_S.
 
-The pre-discharge table is the worse of two runs: one after the data arc's evaluation and one
-after an evaluation that CLK started with the data pin already low.
+Each run has two cycles: the data pin falls in the first evaluation and stays low through the
+second, which CLK starts. The pre-discharge table is the worse of the two cycles.
 
 P data inputs are driven by an N inverter
 -----------------------------------------
 
 A P stage responds mostly to how low its N input falls, and the N low level depends on the N
-output's load: 0.20 V with one P input pair and 2 fF of wiring at typical, 0.34 V with 12 fF. A
-straight edge that stops at the 0.40 V limit of the interface budget made the P arc of the
-cross-library path below 33 % slow (42.9 ps against 32.2 ps in ngspice), and a straight edge down
-to the N output's real low level made it 18 to 20 % fast, because a real N output slows down as it
-settles. The P data arcs are therefore characterised with kd_dyn_inv_1 as the driver, as finding
-C7 of the design review asks.
+output's load: 0.20 V with one P input pair and 2 fF of wiring at typical, 0.34 V with 12 fF. While
+the method was chosen (runs on the extracted cells, not kept), a straight edge that stops at the
+0.40 V limit of the interface budget made the P arc of the cross-library path below 33 % too slow
+(42.9 ps against 32.2 ps in ngspice), and a straight edge down to the N output's real low level made
+it 18 to 20 % too fast, because a real N output slows down as it settles. The P data arcs are
+therefore characterised with kd_dyn_inv_1 as the driver, as finding C7 of the design review asks.
 
 In each run the N inverter's Q drives the falling pin and its Q_N the other pin of the pair. The
-driver's CLK rises 0.5 ns after the P stage's, with the table's edge, and a capacitor on each N
-output sets the slew: nine halvings of 0.01 to 40 fF, in one ngspice run, find the load at which
-the N output falls between 85 % and 45 % of VDD in the table's slew at the N thresholds (0.01 to
-0.3 ns). The arc runs from the N output's 50 % point to the P output's 6 % point. The largest slews
-need N loads beyond max_capacitance, where the N low level passes its limit, and the smallest are
-out of reach at slow: with no extra load the N inverter falls in DRIVER_MIN_SLOW ns at −40 °C,
-and that run stands for the 0.01 ns point.
+driver's CLK rises, with the table's edge, 0.5 ns after the P stage's CLK has risen, and a capacitor
+on each N output sets the slew: nine halvings of 0.01 to 40 fF, in the same ngspice run, find the
+load at which the N output falls from 85 % to 45 % of VDD in the table's slew at the N thresholds
+(0.01 to 0.3 ns). The arc runs from the N output's 50 % point to the P output's 6 % point. The
+largest slews need N loads beyond max_capacitance, where the N low level passes its limit, and the
+smallest is out of reach at slow: with no extra load the N inverter falls in 0.014 ns at both
+temperatures, and that run stands for the 0.01 ns point. At 0.3 ns the N output ends at 0.47 V at
+typical, 0.39 V and 0.37 V at slow and 0.54 V at fast.
 
 Timing across the two libraries
 -------------------------------
@@ -179,16 +180,17 @@ into the load's library in the ratio of the two slew spans, 8 % over 40 %, as if
 straight. It ignores ``output_signal_level`` and voltage maps.
 
 That is consistent with the P tables, because each P data table point was taken with an N inverter
-whose output fell with exactly the slew that OpenSTA computes at the P input, from the N output's
-own 50 % crossing. The remaining differences are these:
+whose output fell with the slew that OpenSTA computes at the P input, from the N output's own 50 %
+crossing. The remaining differences are these:
 
 * Another N driver, such as the N multiplexer, settles differently from kd_dyn_inv_1.
-* The N delay itself counts the P input as a fixed capacitance (its fall capacitance, 1.66 fF at
-  typical), while most of its charge arrives while the P output rises.
+* At slow, an N slew below 0.014 ns reads P delays taken at 0.014 ns.
+* The N delay counts the P input as a fixed capacitance (its fall capacitance, 1.66 fF at
+  typical), while part of that charge flows only as the P output rises.
 * A P output that drives a pin or port of another library is moved to that library's thresholds
-  in the same linear way, which a P output never reaches: in the test below, the port after the P
-  output adds 0.134 ns. Read P arrival times at the P output pin, and let P outputs drive only
-  P-library inputs.
+  in the same linear way, to thresholds that a P output never reaches: in the test below, the
+  output port after the P output adds 0.080 ns. Read P arrival times at the P output pin, and let
+  P outputs drive only P-library inputs.
 
 ``tests/test_cross_library.py`` times CLK to kd_dyn_inv_1 Q (falling) to kd_dyp_inv_1 Q (rising)
 with OpenSTA over the committed typical libraries (``tests/cases/cross_library/path.tcl``: CLK slew
@@ -202,11 +204,11 @@ the same path on the extracted netlists (``path.sp``). The two must agree within
      - OpenSTA
      - ngspice
    * - CLK to N output Q at 50 %
-     - XL_N_STA
-     - XL_N_SPICE
+     - 44.8 ps
+     - 42.5 ps
    * - CLK to P output Q at 6 %
-     - XL_P_STA
-     - XL_P_SPICE
+     - 76.7 ps
+     - 74.7 ps
 
 Capacitance, energy and leakage
 -------------------------------
@@ -317,7 +319,39 @@ where A is still moving for most of its 0.75 ns ramp.
 Figures of kd_dyp_inv_1 from the committed P Liberty, at the second edge (0.006 ns at the P
 thresholds, a 75 ps edge) and 3 fF on each output:
 
-P_RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - A falling to Q rising
+     - 40.9 ps
+     - 70.5 ps
+     - 26.5 ps
+   * - CLK rising to Q rising, A low already
+     - 68.9 ps
+     - 101.6 ps
+     - 48.9 ps
+   * - CLK falling to Q falling
+     - 121.5 ps
+     - 188.5 ps
+     - 86.3 ps
+   * - Fall and rise capacitance of A
+     - 1.66 fF, 1.28 fF
+     - 1.54 fF, 1.25 fF
+     - 1.79 fF, 1.33 fF
+   * - Capacitance of CLK
+     - 4.79 fF
+     - 4.64 fF
+     - 4.95 fF
+   * - Leakage in pre-discharge and in evaluation
+     - 875 pW, 71 pW
+     - 788 pW, 516 pW
+     - 3364 pW, 57 pW
+
+The fall capacitance of A is 1.42 fF at slow and −40 °C; the table holds the 125 °C value.
 
 What is checked where
 ---------------------
@@ -355,4 +389,64 @@ names the items). The project's own tests cover those:
 Run count and time
 ------------------
 
-RUNS_TABLE
+Each run is one ngspice deck. A setup or hold run tries both ends of its window and then halves
+it, 11 to 13 transients. An N arc run has a transient for each load; a P arc run first searches the
+driver's load in nine short transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Capacitance and leakage
+     - Load limit
+     - Setup and hold
+     - Arcs
+     - Runs at each corner and temperature
+   * - kd_dyn_inv_1, kd_dyn_buf_1
+     - 1
+     - 1
+     - 60
+     - 10
+     - 72 each
+   * - kd_dyn_mux2_1
+     - 1
+     - 1
+     - 180
+     - 40
+     - 222
+   * - kd_dyp_inv_1
+     - 1
+     - none
+     - none
+     - 10
+     - 11
+   * - kd_dyp_mux2_1
+     - 1
+     - none
+     - 60
+     - 40
+     - 101
+
+The slow corner runs twice, so every figure counts four times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Runs
+     - Time on 3 workers
+     - Processor time
+   * - kd_dyn_inv_1, kd_dyn_buf_1, kd_dyp_inv_1 (``make WORKERS=3``)
+     - 620
+     - 561 s
+     - 27 min
+   * - all five, the multiplexers on stand-ins made from their schematics without parasitics
+     - 1912
+     - 2331 s
+     - 114 min
+
+On the two cores of CI the three cells should take about 14 minutes, half their processor time. The five cells need about 57 minutes
+of characterisation alone on two cores, and more with extracted parasitics, which is beyond CI's
+hour with the rest of ``make test``. Setup and hold of the N multiplexer (720 runs) and the P
+multiplexer's arcs (160 runs of two cycles) take most of it, so the count must come down before the
+multiplexers join ``make``.

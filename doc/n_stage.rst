@@ -91,12 +91,12 @@ the clock edge, at each corner's rated clock, 500 MHz at every corner (doc/multi
      - Low level, 6 fF more
      - Limit
    * - slow_1p08V_125C
-     - 0.186 V
-     - 0.271 V
+     - 0.185 V
+     - 0.270 V
      - 0.30 V
    * - slow at −40 °C
-     - 0.174 V
-     - 0.258 V
+     - 0.173 V
+     - 0.257 V
      - 0.30 V
    * - typ_1p20V_25C
      - 0.203 V

@@ -81,7 +81,8 @@ when CLK_B falls. With a C_S of 0.96 µm², the probe that sized the cell found 
 at slow and −40 °C with an M2 of 0.6 µm, 0.47 V with 1.0 µm and 0.32 V with 2.4 µm in two fingers.
 The input pair, likewise, gave 0.47 V at 1.2 µm in one finger and 0.45 V at 2 µm in two. C_S was then chosen at slow and −40 °C, the weakest corner,
 with the extracted kd_dyn_inv_1 at its maximum load ahead of it. The probe, a schematic P stage in
-ngspice that is not kept, gave 0.53 V there; the extracted cells give 0.461 V with fan-out 2. The C_S sizing study
+ngspice that is not kept, gave 0.53 V there; the extracted cells gave 0.461 V with fan-out 2 at the provisional 250 MHz, and
+give 0.375 V at the rated 500 MHz. The C_S sizing study
 (doc/cs_sizing.rst) compares the drawn C_S with Eq. 2 and the bounded form of the architecture.
 
 Levels
@@ -101,12 +102,12 @@ plus none or the extra load at which the N low level reaches its limit. The diff
      - Difference, N at its limit
      - Limit
    * - slow_1p08V_125C
-     - 0.746 V
-     - 0.670 V
+     - 0.718 V
+     - 0.549 V
      - 0.20 V
    * - slow at −40 °C
-     - 0.681 V
-     - 0.461 V
+     - 0.596 V
+     - 0.375 V
      - 0.20 V
    * - typ_1p20V_25C
      - 0.837 V

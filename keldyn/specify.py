@@ -343,7 +343,8 @@ def specify_block(library, name, scale, step):
                      f"and load {number(points['total_output_net_capacitance'])} {load} "
                      f"(index_1[{positions[0]}], index_2[{positions[1]}])")
         delay = ", ".join(rounded(entry[0] * scale, step) for entry in entries.values())
-        lines.append(f"    ({related} => {output}) = ({delay});" if len(entries) > 1 else f"    ({related} => {output}) = {delay};")
+        delay = f"({delay})" if len(entries) > 1 else delay
+        lines.append(f"    ({related} => {output}) = {delay};")
 
     # Write setup and hold, each the larger of its rise and fall constraints
     for (kind, edge, data, clock), tables in checks.items():
@@ -384,6 +385,10 @@ def generate(text, library, liberty_name, source="Verilog"):
         body = body + "\n" + block
     text = text[:start] + body + text[end:]
     return f"{GENERATED} {liberty_name}; the rest is the hand-written model.\n" + text
+
+
+def lowest(tables):
+    return min(min(table.values()) for table in tables)
 
 
 def check(verilog_text, liberty):
@@ -427,7 +432,8 @@ def check(verilog_text, liberty):
                 pairs = list(zip(("rise", "fall"), values[:2]))
             for edge, value in pairs:
                 if not matches(value, tables[edge]):
-                    problems.append(f"{name}: ({related} => {output}) {edge} {number(value)} is no entry of cell_{edge}")
+                    problems.append(f"{name}: ({related} => {output}) {edge} {number(value)} "
+                                    f"is no entry of cell_{edge}")
 
         # Compare setup and hold
         elif call := re.fullmatch(r"\$(setup|hold)\s*\(\s*(?:(posedge|negedge)\s+)?(\w+)\s*,"
@@ -442,7 +448,8 @@ def check(verilog_text, liberty):
             seen.add(key)
             if key not in checks:
                 problems.append(f"{name}: ${kind} of {data} to {edge} {clock} has no {kind} table in Liberty")
-            elif not matches(value, checks[key]) and not (value == 0 and min(min(table.values()) for table in checks[key]) < 0):
+            # A zero stands in for a negative entry, which $setup and $hold cannot hold
+            elif not matches(value, checks[key]) and not (value == 0 and lowest(checks[key]) < 0):
                 problems.append(f"{name}: ${kind} of {data} to {edge} {clock} {number(value)} is no entry of "
                                 f"its constraint tables")
         else:

@@ -329,7 +329,8 @@ def test_p_delay_against_a_second_simulation(tmp_path):
     rise = numpy.interp(slew, slews, [value for value, _, _ in rows["cell_rise"]])
     fall = rows["cell_fall"][1][0]
     assert rows["cell_fall"][1][1] == pytest.approx(75e-3 * arcs.P.span)
-    print(f"A slew {slew:.5f} ns at the P thresholds: cell_rise {rise:.5f} ns, ngspice {values['rise_delay'] * 1e9:.5f} ns; "
+    print(f"A slew {slew:.5f} ns at the P thresholds: cell_rise {rise:.5f} ns, "
+          f"ngspice {values['rise_delay'] * 1e9:.5f} ns; "
           f"CLK to Q cell_fall {fall} ns, ngspice {values['fall_delay'] * 1e9:.5f} ns; Q at {values['q_high']:.3f} V")
     assert slews[0] < slew < slews[-1]
     assert rise == pytest.approx(values["rise_delay"] * 1e9, rel=0.05)

@@ -173,7 +173,8 @@ def test_several_arcs_give_the_larger_entry():
     start = text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_sense : negative_unate;")
     end = text.index("    pin (Q_N)")
     arc = text[start:text.rindex("      }", start, end) + 8]
-    second = arc.replace('when : "A & !A_N";', 'when : "!A & A_N";').replace("0.2023", "0.2623").replace("0.1023", "0.0923")
+    second = arc.replace('when : "A & !A_N";', 'when : "!A & A_N";')
+    second = second.replace("0.2023", "0.2623").replace("0.1023", "0.0923")
     doubled = specify.parse_liberty(text[:start] + arc + second + text[start + len(arc):], "doubled.lib")
     written = specify.generate(INVERTER.read_text(), doubled, "doubled.lib")
     print(written)

@@ -21,8 +21,9 @@ class Thresholds:
         return self.slew_high - self.slew_low
 
 
-# N outputs fall from VDD to 0.17 to 0.33 V, P outputs rise from VSS by 0.19 V or more at the
-# heaviest P load; the P input threshold is the N output one, so that an N arrival time holds
+# N outputs fall only to 0.17 to 0.33 V and P outputs rise only by 0.2 V or more at the heaviest P
+# load, so each library measures inside its own swing. The P input threshold is the N output one,
+# where an N arrival time is taken
 N = Thresholds(0.50, 0.50, 0.45, 0.85)
 P = Thresholds(0.50, 0.06, 0.02, 0.10)
 
@@ -30,16 +31,12 @@ SETTLE = 0.5e-9
 EVALUATE = 2.0e-9
 AFTER = 2.0e-9
 
-# P runs: the data edge follows the rising CLK edge, and the second precharge keeps the data low
+# P runs: the driver evaluates after the rising CLK edge, and its output stays low through the second cycle
 DATA_AFTER = 0.5e-9
 PRECHARGE = 1.5e-9
 P_AFTER = 1.0e-9
 
 SIGNALS = ["clk", "q", "q_n", "i_vdd"]
-
-
-def thresholds(cell):
-    return N if cell.kind == "n" else P
 
 
 def levels(cell, values, vdd):

@@ -97,7 +97,8 @@ class Cell:
         """The pin of the term's driven pair that falls, and the term's other literals with its partner."""
         pair = next(pair for pair in term if pair in self.driven)
         pin = self.high(pair, 1 - term[pair])
-        rest = [self.high(pair, term[pair])] + self.literals({other: value for other, value in term.items() if other != pair})
+        others = {other: value for other, value in term.items() if other != pair}
+        rest = [self.high(pair, term[pair])] + self.literals(others)
         return pin, rest
 
 

@@ -83,7 +83,8 @@ def deck(cell, pair, kind, edge, corner, temp, clock, data, steps=None):
     rise_start, fall_start = clock_edges(cell, kind, corner, clock, data)
     clock_mid = fall_start + clock / 2
     clock_low = fall_start + 0.9 * clock
-    stop = max(clock_low, data_middle(kind, window(cell, kind, corner)[1], rise_start, fall_start, clock) + data) + 0.2e-9
+    latest = data_middle(kind, window(cell, kind, corner)[1], rise_start, fall_start, clock) + data
+    stop = max(clock_low, latest) + 0.2e-9
     old, new = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     evaluated, held = judged(cell, pair, kind, edge)
     side = arcs.levels(cell, cell.selects.get(pair, {}), vdd)

@@ -150,8 +150,8 @@ def timing(related, sense, words, tables):
 
 
 def power(words, tables):
-    return ["      internal_power () {", '        related_pin : "CLK";', f'        when : "{when(words)}";'] + tables + [
-        "      }"]
+    lines = ["      internal_power () {", '        related_pin : "CLK";', f'        when : "{when(words)}";']
+    return lines + tables + ["      }"]
 
 
 def output_pin(cell, output, figures, grid):
@@ -248,7 +248,9 @@ def cell_group(name, figures, grid, check, area):
     lines += input_pin("CLK", pins["CLK"], None, grid.slews[-1], clock=True)
     for pair in cell.pairs:
         for pin in (pair, f"{pair}_N"):
-            tables = constraint_tables(figures["constraints"][pair], pin, check["ramps"]) if pair in cell.checked else None
+            tables = None
+            if pair in cell.checked:
+                tables = constraint_tables(figures["constraints"][pair], pin, check["ramps"])
             lines += input_pin(pin, pins[pin], tables, grid.slews[-1], check["slews"])
     for output in cell.outputs:
         lines += output_pin(cell, output, figures, grid)

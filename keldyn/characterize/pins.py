@@ -14,11 +14,12 @@ CLOCK_AHEAD = 0.2e-9
 
 
 def pulse(low, high, start, invert=False):
+    """PWL points of a pulse from one level to the other and back."""
     first, second = (high, low) if invert else (low, high)
     up = start + EDGE
     down = up + HOLD
-    return f"pwl(0 {first:.6g} {start:.6g} {first:.6g} {up:.6g} {second:.6g} {down:.6g} {second:.6g} " \
-           f"{down + EDGE:.6g} {first:.6g})"
+    return f"0 {first:.6g} {start:.6g} {first:.6g} {up:.6g} {second:.6g} {down:.6g} {second:.6g} " \
+           f"{down + EDGE:.6g} {first:.6g}"
 
 
 def pair_of(pin):
@@ -26,7 +27,7 @@ def pair_of(pin):
 
 
 def steady(volts):
-    return f"pwl(0 {volts:.6g} 1 {volts:.6g})"
+    return f"0 {volts:.6g} 1 {volts:.6g}"
 
 
 def rest(cell):
@@ -94,18 +95,16 @@ def deck(cell, corner, temp):
         if clock == "pulse":
             shapes["CLK"] = pulse(0.0, vdd, START)
         elif clock == "high":
-            shapes["CLK"] = f"pwl(0 0 {START - CLOCK_AHEAD:.6g} 0 {START - CLOCK_AHEAD + EDGE:.6g} {vdd:.6g})"
+            shapes["CLK"] = f"0 0 {START - CLOCK_AHEAD:.6g} 0 {START - CLOCK_AHEAD + EDGE:.6g} {vdd:.6g}"
         else:
             shapes["CLK"] = steady(0.0)
-        for pin, shape in shapes.items():
-            points = shape[4:-1]
-            lines.append(f"alter @v{pin.lower()}[pwl] = [ {points} ]")
+        lines += [f"alter @v{pin.lower()}[pwl] = [ {shape} ]" for pin, shape in shapes.items()]
         currents = [(f"i_{pin.lower()}", f"v{pin.lower()}") for pin in pulsed]
         lines += spice.record(f"tran 1p {stop} 0 5p", f"{name}.txt", [current for current, _ in currents], currents)
 
     for index, (clock, values) in enumerate(states(cell).values()):
         volts = levels(cell, values, vdd) | {"CLK": clock * vdd}
-        lines += [f"alter @v{pin.lower()}[pwl] = [ {steady(level)[4:-1]} ]" for pin, level in volts.items()]
+        lines += [f"alter @v{pin.lower()}[pwl] = [ {steady(level)} ]" for pin, level in volts.items()]
         lines += ["op", f"echo leakage{index} = $&i(vvdd)", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)

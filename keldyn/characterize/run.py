@@ -50,7 +50,8 @@ def job(task):
             return task, arcs.evaluate(folder, output, corner, full, loads)
         if not (folder / f"{arcs.DRIVER}.spice").exists():
             raise spice.SpiceError(f"no extracted netlist for {arcs.DRIVER}, which drives the P data inputs")
-        printed = spice.run(arcs.p_deck(cell, output, cell.terms[output][term], values, corner, temp, full, loads), folder)
+        deck = arcs.p_deck(cell, output, cell.terms[output][term], values, corner, temp, full, loads)
+        printed = spice.run(deck, folder)
         return task, arcs.p_evaluate(folder, output, corner, full, loads, printed)
     if kind == "constraint":
         pair, check, edge, clock, data = detail
