@@ -87,7 +87,10 @@ Results
 -------
 
 The tables come from ``make study`` after ``signoff run signoff/keldyn.toml --only spec``, on the
-layouts and benches committed with this page.
+layouts and benches committed with this page, with the slow corner at its provisional 250 MHz. The
+slow corner is now rated at 500 MHz (doc/multiplexers.rst), where the P difference at slow is lower
+(doc/p_stage.rst); the tables below have not been made again at that rate, and CI's ``make study``
+prints the current ones.
 
 .. list-table:: N stage, kd_dyn_inv_1
    :header-rows: 1
