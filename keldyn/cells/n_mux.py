@@ -18,8 +18,7 @@ CAP_FINGERS = 3
 LENGTH = 0.13
 SITES = 18
 
-PINS = {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "S": "INPUT", "S_N": "INPUT",
-        "CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+PINS = stage.MUX_PINS
 
 
 class Levels:

@@ -16,8 +16,7 @@ CAP_LENGTH = 1.88
 LENGTH = 0.13
 SITES = 18
 
-PINS = {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "S": "INPUT", "S_N": "INPUT",
-        "CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+PINS = stage.MUX_PINS
 
 # Nets of each half's pull-up strip; the upper half holds the complements
 HALF_NETS = {

@@ -6,6 +6,8 @@ from keldyn import template
 
 PINS = {"A": "INPUT", "A_N": "INPUT", "CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT",
         "VDD": "INOUT", "VSS": "INOUT"}
+MUX_PINS = {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "S": "INPUT", "S_N": "INPUT",
+            "CLK": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
 class Spacing:
