@@ -2,16 +2,12 @@
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-N_CELLS := kd_dyn_inv_1 kd_dyn_buf_1
-P_CELLS := kd_dyp_inv_1
-
-# Cells drawn and extracted but not characterised yet: their models go across unchanged
-MODELS := kd_dyn_mux2_1 kd_dyp_mux2_1
-CELLS := $(N_CELLS) $(P_CELLS) $(MODELS)
-CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+N_CELLS := kd_dyn_inv_1 kd_dyn_buf_1 kd_dyn_mux2_1
+P_CELLS := kd_dyp_inv_1 kd_dyp_mux2_1
+CELLS := $(N_CELLS) $(P_CELLS)
 WORKERS ?= $(shell nproc)
 SOURCES := $(wildcard keldyn/*.py keldyn/cells/*.py) layout/rules.toml
-CHARACTERISER := $(wildcard keldyn/characterize/*.py) signoff/keldyn.limits.toml
+CHARACTERISER := $(wildcard keldyn/characterize/*.py) signoff/keldyn.limits.toml lib/keldyn_low_mismatch.csv
 
 all: views liberty verilog
 
@@ -41,7 +37,6 @@ build/lib/ready: build/extracted/ready $(CHARACTERISER)
 build/verilog/ready: build/lib/ready keldyn/specify.py $(CELLS:%=cells/%.v)
 	$(PYTHON) -m keldyn.specify build/lib/keldyn_typ_1p20V_25C.lib $(N_CELLS:%=cells/%.v) --out build/verilog
 	$(PYTHON) -m keldyn.specify build/lib/keldyn_p_typ_1p20V_25C.lib $(P_CELLS:%=cells/%.v) --out build/verilog
-	cp $(MODELS:%=cells/%.v) build/verilog/
 	touch $@
 
 views: build/gds/ready
@@ -65,4 +60,9 @@ clean:
 study: build/extracted/ready
 	$(PYTHON) -m keldyn.studies.cs_sizing
 
-.PHONY: all views liberty verilog update test clean study
+# Mismatch of the N low level at each load limit, on 3 workers, written over
+# lib/keldyn_low_mismatch.csv, which max_capacitance reads
+low_mismatch: build/extracted/ready
+	$(PYTHON) -m keldyn.studies.low_mismatch
+
+.PHONY: all views liberty verilog update test clean study low_mismatch

@@ -1,14 +1,19 @@
 * keldyn nmux bench: N-type 2:1 multiplexer levels and supply charge after extraction
 
-* Each output carries one gate of the stand-in P input pair (sg13_lv_pmos, w=2u over two fingers),
-* 10 um of Metal2 at 0.2 fF/um and cextra.
-.subckt nload out vdd
+* The multiplexer's Q/Q_N pair drives the A/A_N pair of a P-type multiplexer on the same clock, and
+* each output also carries 10 um of Metal2 (2 fF) and cextra. The P multiplexer selects A (S low),
+* the state in which it reads these outputs, and its B pair rests high, as the pair of an N driver
+* in precharge, so that no second driver is needed. The P outputs carry one stand-in P input gate
+* and 2 fF, as in the nora bench.
+.subckt pload out vdd
 XL vdd out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-CW out 0 {2f + cextra}
+CW out 0 2f
 .ends
-* The multiplexer on a supply of its own. A current-controlled source integrates the supply's
-* current on 1 pF, so that 1 mV at qn is 1 fC drawn; this keeps the charge accurate
-* with a 20 ps step, where INTEG over the same points is off by up to 0.1 fC
+
+* The N multiplexer on a supply of its own, and the P multiplexer on VDD so that its charge stays
+* out of the N figures. A current-controlled source integrates the N supply's current on 1 pF, so
+* that 1 mV at qn is 1 fC drawn; this keeps the charge accurate with a 20 ps step, where INTEG over
+* the same points is off by up to 0.1 fC
 VDD vdd 0 {vdd}
 VN vdd_n 0 {vdd}
 VSS vss 0 0
@@ -17,21 +22,27 @@ CN qn 0 1p
 RN qn 0 1e12
 .ic v(qn)=0
 
-* Clock low for the first half of each period. S, A and B move a quarter period in, with periods
-* of 7, 5 and 4 cycles, each holding both levels for at least two cycles, so that the 140 cycles
-* from cycle 4 on hold every ordered pair of (S, A, B) states
+* Clock low for the first half of each period. S, A and B cross 50 % sset, aset and bset before
+* CLK does (a quarter period in most rows, and each pair's setup from the Liberty in the setup
+* rows), with periods of 7, 5 and 4 cycles, each holding both levels for at least two cycles, so
+* that the 140 cycles from cycle 4 on hold every ordered pair of (S, A, B) states
 VCLK clk 0 PULSE(0 {vdd} {tclk/2} 20p 20p {tclk/2-20p} {tclk})
-VS s 0 PULSE(0 {vdd} {tclk/4} 20p 20p {3*tclk-20p} {7*tclk})
-VSN s_n 0 PULSE({vdd} 0 {tclk/4} 20p 20p {3*tclk-20p} {7*tclk})
-VA a 0 PULSE(0 {vdd} {tclk/4} 20p 20p {2*tclk-20p} {5*tclk})
-VAN a_n 0 PULSE({vdd} 0 {tclk/4} 20p 20p {2*tclk-20p} {5*tclk})
-VB b 0 PULSE(0 {vdd} {tclk/4} 20p 20p {2*tclk-20p} {4*tclk})
-VBN b_n 0 PULSE({vdd} 0 {tclk/4} 20p 20p {2*tclk-20p} {4*tclk})
+VS s 0 PULSE(0 {vdd} {tclk/2-sset} 20p 20p {3*tclk-20p} {7*tclk})
+VSN s_n 0 PULSE({vdd} 0 {tclk/2-sset} 20p 20p {3*tclk-20p} {7*tclk})
+VA a 0 PULSE(0 {vdd} {tclk/2-aset} 20p 20p {2*tclk-20p} {5*tclk})
+VAN a_n 0 PULSE({vdd} 0 {tclk/2-aset} 20p 20p {2*tclk-20p} {5*tclk})
+VB b 0 PULSE(0 {vdd} {tclk/2-bset} 20p 20p {2*tclk-20p} {4*tclk})
+VBN b_n 0 PULSE({vdd} 0 {tclk/2-bset} 20p 20p {2*tclk-20p} {4*tclk})
 
 * N multiplexer under test
 XN a a_n b b_n s s_n clk nq nqn vdd_n vss kd_dyn_mux2_1
-XLN1 nq vdd_n nload
-XLN2 nqn vdd_n nload
+
+* Its load: wiring, and the A pair of a P multiplexer with B high and S low
+CWN1 nq 0 {2f + cextra}
+CWN2 nqn 0 {2f + cextra}
+XP nq nqn vdd vdd vss vdd clk pq pqn vdd vss kd_dyp_mux2_1
+XLP1 pq vdd pload
+XLP2 pqn vdd pload
 
 .tran 20p {145*tclk}
 .csparam period={tclk}

@@ -1,14 +1,18 @@
 * keldyn swing bench: N-type output levels and supply charge after extraction
 
-* Each output carries one gate of the planned P-type input pair
-* (sg13_lv_pmos, w=2u over two fingers), 10 um of Metal2 at 0.2 fF/um
-* and cextra, the routed load beyond that, up to the outputs' maximum.
-.subckt nload out vdd
+* Each N output pair drives the A/A_N pair of a P-type inverter on the same clock, as in a NORA
+* cascade, and each output also carries 10 um of Metal2 (2 fF) and cextra, the routed load beyond
+* that. The P inverters' outputs carry one stand-in P input gate and 2 fF, as in the nora bench.
+.subckt pload out vdd
 XL vdd out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-CW out 0 {2f + cextra}
+CW out 0 2f
 .ends
 
-* Each cell and its loads on a supply of its own, so that its charge can be told apart
+* Each N cell on a supply of its own, so that its charge can be told apart. The P inverters draw
+* from VDD, which is not measured: their own charge and its change with the data must stay out of
+* the N figures. The gate charge of a P input flows back to that supply through the well and
+* channel while the N output falls and is drawn again as it is precharged, so it nets out there,
+* and the N supply still delivers the whole load's charge once per period.
 VDD vdd 0 {vdd}
 VINV vdd_inv 0 {vdd}
 VBUF vdd_buf 0 {vdd}
@@ -19,12 +23,21 @@ VCLK clk 0 PULSE(0 {vdd} {tclk/2} 20p 20p {tclk/2-20p} {tclk})
 VA a 0 PULSE(0 {vdd} {tclk/4} 20p 20p {tclk-20p} {2*tclk})
 VAN an 0 PULSE({vdd} 0 {tclk/4} 20p 20p {tclk-20p} {2*tclk})
 
+* N cells under test
 XINV a an clk inv_q inv_qn vdd_inv vss kd_dyn_inv_1
 XBUF a an clk buf_q buf_qn vdd_buf vss kd_dyn_buf_1
-XL1 inv_q vdd_inv nload
-XL2 inv_qn vdd_inv nload
-XL3 buf_q vdd_buf nload
-XL4 buf_qn vdd_buf nload
+
+* Their loads: wiring, then one P inverter on each pair, Q to A and Q_N to A_N
+CW1 inv_q 0 {2f + cextra}
+CW2 inv_qn 0 {2f + cextra}
+CW3 buf_q 0 {2f + cextra}
+CW4 buf_qn 0 {2f + cextra}
+XPINV inv_q inv_qn clk pinv_q pinv_qn vdd vss kd_dyp_inv_1
+XPBUF buf_q buf_qn clk pbuf_q pbuf_qn vdd vss kd_dyp_inv_1
+XL1 pinv_q vdd pload
+XL2 pinv_qn vdd pload
+XL3 pbuf_q vdd pload
+XL4 pbuf_qn vdd pload
 
 .tran 5p {7*tclk}
 

@@ -16,11 +16,11 @@ module kd_dyp_inv_1 (A, A_N, CLK, Q, Q_N);
     // cell_rise at input slew 0.006 ns and load 0.003 pF (index_1[1], index_2[2])
     (A => Q) = 0.041;
     // cell_rise and cell_fall at input slew 0.006 ns and load 0.003 pF (index_1[1], index_2[2])
-    (CLK => Q) = (0.069, 0.122);
+    (CLK => Q) = (0.095, 0.118);
     // cell_rise at input slew 0.006 ns and load 0.003 pF (index_1[1], index_2[2])
     (A_N => Q_N) = 0.039;
     // cell_rise and cell_fall at input slew 0.006 ns and load 0.003 pF (index_1[1], index_2[2])
-    (CLK => Q_N) = (0.067, 0.121);
+    (CLK => Q_N) = (0.092, 0.117);
   endspecify
 endmodule
 `endcelldefine

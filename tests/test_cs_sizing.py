@@ -17,7 +17,8 @@ import spicecases
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cs_sizing"
 LIMITS = CASES / "limits.toml"
-TYPICAL = {corner.name: corner for corner in corners.load(ROOT / "signoff" / "keldyn.limits.toml")}["typ_1p20V_25C"]
+CORNERS = {corner.name: corner for corner in corners.load(ROOT / "signoff" / "keldyn.limits.toml")}
+TYPICAL = CORNERS["typ_1p20V_25C"]
 
 
 def run_folder(tmp_path, report="report.json", values="values.csv"):
@@ -91,34 +92,54 @@ def test_tolerance_just_past_its_limit():
 
 def test_report_gives_the_point_asked_for(tmp_path):
     report = cs_sizing.Report(run_folder(tmp_path), LIMITS)
-    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "typ_1p20V_25C", 25) == 0.2031116
-    assert report.value("swing.inv_q_low", {"cextra": 6e-15}, "typ_1p20V_25C", 25) == 0.294176
-    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "slow_1p08V_125C", -40) == 0.174185
-    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "slow_1p08V_125C", 125) == 0.1863991
-    assert report.value("nora.p_diff", {"cextra": 0.0, "pextra": 0.0}, "typ_1p20V_25C", 25) == 0.830227
+    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "typ_1p20V_25C") == 0.2031116
+    assert report.value("swing.inv_q_low", {"cextra": 6e-15}, "typ_1p20V_25C") == 0.294176
+    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "fast_1p32V_m40C") == 0.2254038
+    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "slow_1p08V_125C") == 0.1863991
+    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "slow_1p08V_m40C") == 0.174185
+    assert report.value("nora.p_diff", {"cextra": 0.0, "pextra": 0.0}, "typ_1p20V_25C") == 0.830227
 
-    # Refuse a point that no row ran, or one with a parameter left out
-    with pytest.raises(cs_sizing.StudyError):
-        report.value("nora.p_diff", {"cextra": 0.0, "pextra": 0.0}, "slow_1p08V_125C", 125)
-    with pytest.raises(cs_sizing.StudyError):
-        report.value("nora.p_diff", {"cextra": 0.0}, "typ_1p20V_25C", 25)
-    with pytest.raises(cs_sizing.StudyError):
-        report.value("swing.inv_q_low", {"cextra": 0.0}, "slow_1p08V_125C", 25)
+    # Refuse a point that no row ran, one with a parameter left out, and an unknown corner
+    with pytest.raises(cs_sizing.StudyError, match="no value"):
+        report.value("nora.p_diff", {"cextra": 0.0, "pextra": 0.0}, "slow_1p08V_m40C")
+    with pytest.raises(cs_sizing.StudyError, match="no value"):
+        report.value("nora.p_diff", {"cextra": 0.0}, "typ_1p20V_25C")
+    with pytest.raises(cs_sizing.StudyError, match="unknown corner"):
+        report.value("swing.inv_q_low", {"cextra": 0.0}, "slow_1p08V_m40")
+
+
+def test_values_of_the_old_form_with_temp_are_not_taken(tmp_path):
+    # A temp parameter is one that the point does not set, so the slow rows have no value at all
+    report = cs_sizing.Report(run_folder(tmp_path, values="values_with_temp.csv"), LIMITS)
+    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "typ_1p20V_25C") == 0.2031116
+    for corner in ("slow_1p08V_125C", "slow_1p08V_m40C"):
+        with pytest.raises(cs_sizing.StudyError, match="no value"):
+            report.value("swing.inv_q_low", {"cextra": 0.0}, corner)
+
+
+def test_unreadable_limits_fail(tmp_path):
+    folder = run_folder(tmp_path / "run")
+    with pytest.raises(cs_sizing.StudyError, match="unreadable"):
+        cs_sizing.Report(folder, tmp_path / "missing.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[corner]]\nname = "typ_1p20V_25C\n')
+    with pytest.raises(cs_sizing.StudyError, match="unreadable"):
+        cs_sizing.Report(folder, garbled)
 
 
 def test_report_without_the_figure_fails(tmp_path):
     report = cs_sizing.Report(run_folder(tmp_path, report="report_no_figure.json"), LIMITS)
-    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "typ_1p20V_25C", 25) == 0.2031116
+    assert report.value("swing.inv_q_low", {"cextra": 0.0}, "typ_1p20V_25C") == 0.2031116
     with pytest.raises(cs_sizing.StudyError, match="missing"):
-        report.value("nora.p_diff", {"cextra": 0.0, "pextra": 0.0}, "typ_1p20V_25C", 25)
+        report.value("nora.p_diff", {"cextra": 0.0, "pextra": 0.0}, "typ_1p20V_25C")
     with pytest.raises(cs_sizing.StudyError, match="no spec row"):
-        report.value("nora.p_low", {"cextra": 0.0, "pextra": 0.0}, "typ_1p20V_25C", 25)
+        report.value("nora.p_low", {"cextra": 0.0, "pextra": 0.0}, "typ_1p20V_25C")
 
 
 def test_report_with_a_non_number_fails(tmp_path):
     report = cs_sizing.Report(run_folder(tmp_path, report="report_not_number.json"), LIMITS)
     with pytest.raises(cs_sizing.StudyError, match="no number"):
-        report.value("nora.p_diff", {"cextra": 0.0, "pextra": 0.0}, "typ_1p20V_25C", 25)
+        report.value("nora.p_diff", {"cextra": 0.0, "pextra": 0.0}, "typ_1p20V_25C")
 
 
 def test_missing_report_or_values_fail(tmp_path):
@@ -140,7 +161,9 @@ def test_garbled_values_fail(tmp_path):
         cs_sizing.Report(run_folder(tmp_path, values="values_garbled.csv"), LIMITS)
     lines = (CASES / "values.csv").read_text().splitlines()
     for broken in ("n_low_inv_q,typ_1p20V_25C cextra,0.2,V,layout", "n_low_inv_q,,0.2,V,layout",
-                   "n_low_inv_q,typ_1p20V_25C cextra=0 sample,0.2,V,layout"):
+                   "n_low_inv_q,typ_1p20V_25C cextra=0 sample,0.2,V,layout",
+                   "n_low_inv_q,slow_1p08V_m40C cextra=0,nan,V,layout",
+                   "n_low_inv_q,slow_1p08V_m40C cextra=0x,0.2,V,layout"):
         (tmp_path / "spec" / "values.csv").write_text("\n".join(lines + [broken]) + "\n")
         with pytest.raises(cs_sizing.StudyError):
             cs_sizing.Report(tmp_path, LIMITS)
@@ -153,7 +176,19 @@ def test_two_values_at_one_point_fail_in_either_order(tmp_path):
         folder = run_folder(tmp_path)
         (folder / "spec" / "values.csv").write_text("\n".join(order) + "\n")
         with pytest.raises(cs_sizing.StudyError, match="different values"):
-            cs_sizing.Report(folder, LIMITS).value("nora.p_diff", point, "typ_1p20V_25C", 25)
+            cs_sizing.Report(folder, LIMITS).value("nora.p_diff", point, "typ_1p20V_25C")
+
+
+def test_study_that_cannot_start_fails(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace("params = {tclk = 2e-9, nlow = 0.30}", "params = {tclk = 2e-9}"))
+    folder = run_folder(tmp_path / "run")
+    for arguments, message in ((["--report", str(tmp_path / "none")], "report.json is missing"),
+                               (["--report", str(folder), "--limits", str(limits)], "nlow"),
+                               (["--report", str(folder)], "did not read")):
+        assert cs_sizing.main(arguments + ["--out", str(tmp_path / "study")]) == 1
+        assert message in capsys.readouterr().err
+    assert not (tmp_path / "study").exists()
 
 
 def test_an_input_changed_after_the_run_fails(tmp_path, monkeypatch):
@@ -218,6 +253,69 @@ def test_probes_cut_every_group():
     assert "cs_cap" in text and "q_input" in text and "clk_switch_gate" in text
 
 
+# Stated loads from the benches
+
+def load_of(cell, bench, conditions):
+    stage = cs_sizing.STAGES[cell]
+    return cs_sizing.stated_load(bench, spicecases.extracted(cell), stage, conditions)
+
+
+def test_n_stage_load_is_the_p_input_as_drawn():
+    load = load_of("kd_dyn_inv_1", ROOT / "benches" / "swing.sp", {"cextra": 0.0})
+    print("\n".join(load))
+    receivers = [line for line in load if line.endswith(" kd_dyp_inv_1")]
+    assert len(receivers) == 1
+    assert receivers[0].split()[1:4] == ["q", "q_n", "clk"]
+    assert receivers[0].split()[6:8] == ["vdd", "vss"]
+    wires = [line.split()[1] for line in load if line.startswith("c") and "{2f + cextra}" in line]
+    assert sorted(wires) == ["q", "q_n"]
+    assert ".param cextra=0" in load and ".include kd_dyp_inv_1.spice" in load
+    assert not any("nload" in line for line in load)
+
+
+def test_p_stage_load_is_the_nora_stand_in():
+    load = load_of("kd_dyp_inv_1", ROOT / "benches" / "nora.sp", {"cextra": 0.0, "pextra": 0.0})
+    placed = sorted(line.split()[1] for line in load if line.startswith("xload_"))
+    assert placed == ["q", "q_n"]
+    assert all(line.split()[-1] == "nload" for line in load if line.startswith("xload_"))
+    assert ".param pextra=0" in load and ".subckt nload out vdd" in load
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XINV a an clk", "XOTHER a an clk"), "no instance xinv"),
+    (("kd_dyn_inv_1\n", "kd_dyn_buf_1\n"), "no instance xinv"),
+    (("CW1 inv_q 0 {cextra}", "CW1 inv_q 0 {cextra}\nVQ inv_q 0 0"), "source drives"),
+    (("CW1 inv_q 0 {cextra}", "CW1 inv_q vdd_other {cextra}\nVO vdd_other 0 1"), "reaches"),
+    (("CW1 inv_q 0 {cextra}", "CW1 inv_q 0 {cextra + wire}"), "does not set"),
+    (("CW1 inv_q 0 {cextra}", "XW1 inv_q vdd wire"), "no subcircuit wire"),
+    (("CW1 inv_q 0 {cextra}", "E1 inv_q 0 a 0 1"), "not one the study can follow"),
+    (("CW1 inv_q 0 {cextra}\nCW2 inv_qn 0 {cextra}", ""), "nothing loads"),
+])
+def test_stated_load_refuses_a_bench_it_cannot_follow(tmp_path, change, message):
+    text = (CASES / "plain_load.sp").read_text()
+    assert change[0] in text
+    deck = tmp_path / "bench.sp"
+    deck.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(cs_sizing.StudyError, match=message):
+        load_of("kd_dyn_inv_1", deck, {"cextra": 0.0})
+
+
+def test_stated_load_takes_kit_devices_and_the_bench_subcircuits(tmp_path):
+    text = (CASES / "plain_load.sp").read_text()
+    deck = tmp_path / "bench.sp"
+    deck.write_text(text.replace("CW2 inv_qn 0 {cextra}", "XW2 inv_qn vdd vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+                                 "XW3 inv_qn gate_load\n.subckt gate_load in\nCG in 0 1f\n.ends"))
+    load = load_of("kd_dyn_inv_1", deck, {"cextra": 1e-15})
+    assert "xload_xw2 q_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u" in load
+    assert "xload_xw3 q_n gate_load" in load and ".subckt gate_load in" in load
+    assert ".param cextra=1e-15" in load
+
+
+def test_stated_load_of_a_missing_bench_fails(tmp_path):
+    with pytest.raises(cs_sizing.StudyError, match="missing"):
+        load_of("kd_dyn_inv_1", tmp_path / "none.sp", {"cextra": 0.0})
+
+
 # Threshold crossing
 
 def test_crossing_worked_example_and_without_one_crossing():
@@ -234,12 +332,31 @@ def test_crossing_worked_example_and_without_one_crossing():
 
 # Measurements in ngspice
 
-@pytest.mark.parametrize("start, end", [(0.0, 0.5), (1.2, 0.2)])
-def test_charge_method_on_a_plain_capacitor(tmp_path, start, end):
+@pytest.mark.parametrize("start, end, delay", [(0.0, 0.5, 0.0), (1.2, 0.2, 0.0), (1.2, 0.2, 1e-9)])
+def test_charge_method_on_a_plain_capacitor(tmp_path, start, end, delay):
     folder = spicecases.folder(tmp_path)
-    value = cs_sizing.measure_capacitance(folder, TYPICAL, 25, ["cload node vss 10f"], "node", start, end)
-    print(f"10 fF read as {value * 1e15:.4f} fF from {start} V to {end} V")
+    value = cs_sizing.measure_capacitance(folder, TYPICAL, ["cload node vss 10f"], "node", start, end, delay)
+    there, back = cs_sizing.ramp_capacitances(folder, start, end, delay)
+    print(f"10 fF read as {value * 1e15:.4f} fF from {start} V to {end} V after {delay * 1e9:g} ns, "
+          f"{there * 1e15:.4f} fF there and {back * 1e15:.4f} fF back")
     assert value == pytest.approx(10e-15, rel=0.002)
+    assert there == pytest.approx(10e-15, rel=0.002) and back == pytest.approx(10e-15, rel=0.002)
+
+
+def test_output_capacitance_grows_by_the_bench_capacitor(tmp_path):
+    folder = spicecases.folder(tmp_path)
+    stage = cs_sizing.STAGES["kd_dyn_inv_1"]
+    shutil.copy(spicecases.extracted(stage.cell), folder)
+
+    # The same cell under 1 fF and 11 fF of plain load; the N low level of 0.2 V is the ramp's end
+    found = []
+    for extra in (1e-15, 11e-15):
+        load = load_of(stage.cell, CASES / "plain_load.sp", {"cextra": extra})
+        found.append(cs_sizing.output_capacitance(folder, TYPICAL, stage, load, TYPICAL.vdd, 0.2))
+    print(f"C_out {found[0][0] * 1e15:.3f} fF and {found[1][0] * 1e15:.3f} fF, "
+          f"over the fall {found[0][1] * 1e15:.3f} fF and {found[1][1] * 1e15:.3f} fF")
+    assert found[1][0] - found[0][0] == pytest.approx(10e-15, rel=0.005)
+    assert found[1][1] - found[0][1] == pytest.approx(10e-15, rel=0.005)
 
 
 def test_cs_effective_against_small_signal_capacitance(tmp_path):
@@ -249,7 +366,7 @@ def test_cs_effective_against_small_signal_capacitance(tmp_path):
     # Measure the extracted C_S by charge over 0 to 0.2 V, as the study does
     found = cs_sizing.cs_devices(cs_sizing.devices(spicecases.extracted(cell), cell), "VDD", "sg13_lv_pmos")
     body = [cs_sizing.instance(device, {"CS": "node", "VDD": "vdd"}) for device in found]
-    charge = cs_sizing.measure_capacitance(folder, TYPICAL, 25, body, "node", 0.0, 0.2)
+    charge = cs_sizing.measure_capacitance(folder, TYPICAL, body, "node", 0.0, 0.2)
 
     # Integrate the small-signal capacitance of the schematic's C_S at 11 points over the same range.
     # The single four-finger device reads about 2 % below the four extracted ones.

@@ -3,9 +3,8 @@
 import itertools
 from dataclasses import dataclass, field
 
-# N-type output levels that a P-type data input sees, from the interface budget (V): the highest
-# low level, and the high level's distance below VDD
-N_LOW = 0.40
+# The N-type high level's distance below VDD that a P-type data input sees, from the interface
+# budget (V); its low level is the corner's nlow
 N_DROP = 0.05
 
 # P-type output levels of the interface budget (V): the highest low and the lowest high

@@ -22,23 +22,16 @@ def slowest_side(arcs_):
     return {key: worst(list(sides.values())) for key, sides in arcs_.items()}
 
 
-def combine(per_temp):
-    """One set of figures for a corner from each temperature's, taking the worse of each."""
-    temps = list(per_temp.values())
-    if not temps:
-        raise ValueError("no temperatures to combine")
+def combine(results):
+    """The figures of each cell at one corner, with each arc taken at its slowest side state."""
+    if not results:
+        raise ValueError("no cells to combine")
     cells = {}
-    for name in temps[0]:
-        entries = [entry[name] for entry in temps]
-        cell = {"arcs": worst([slowest_side(entry["arcs"]) for entry in entries])}
-        for key in ("pins", "constraints"):
-            if key in entries[0]:
-                cell[key] = worst([entry[key] for entry in entries])
-
-        # The load limit of the temperature that allows least
-        if "max_capacitance" in entries[0]:
-            cell["max_capacitance"] = min((entry["max_capacitance"] for entry in entries),
-                                          key=lambda limit: limit["capacitance"])
+    for name, entry in results.items():
+        cell = {"arcs": slowest_side(entry["arcs"])}
+        for key in ("pins", "constraints", "max_capacitance"):
+            if key in entry:
+                cell[key] = entry[key]
         cells[name] = cell
     return cells
 

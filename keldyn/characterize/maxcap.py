@@ -1,20 +1,48 @@
 # Largest output load at which the N low level still meets its limit
 
+import csv
+import math
+from pathlib import Path
+
 from keldyn.characterize import spice
 from keldyn.characterize.arcs import levels
+from keldyn.characterize.cells import CELLS
 from keldyn.characterize.constraints import low_limit
 
 EDGE = 20e-12
 STEPS = 9
 
-# Routed load beyond the stated one, searched between these (farads)
+# Routed load beyond the stated one, searched between these (farads), and the width of the last step
 WINDOW = (0.1e-15, 30e-15)
+STEP_WIDTH = (WINDOW[1] - WINDOW[0]) / 2 ** STEPS
 
-# The stated load of the swing bench: one gate of the P-type input pair and 10 um of Metal2
+# 10 um of Metal2 on each N output
+WIRE = 2e-15
+
+# Stand-in load of a P output: one gate of a P-type input pair and 2 fF of wiring
 STATED = """.subckt nload out vdd
 XL vdd out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 CW out 0 2f
 .ends"""
+
+# The P cell whose A/A_N pair each N cell drives, and the nodes of its other pins. The P
+# multiplexer selects A and its B pair rests high, as in the nmux bench.
+RECEIVERS = {
+    "kd_dyn_inv_1": ("kd_dyp_inv_1", {}),
+    "kd_dyn_buf_1": ("kd_dyp_inv_1", {}),
+    "kd_dyn_mux2_1": ("kd_dyp_mux2_1", {"B": "vdd", "B_N": "vdd", "S": "0", "S_N": "vdd"}),
+}
+
+# Mismatch of the low level at the edge, from keldyn.studies.low_mismatch
+STUDY = Path(__file__).resolve().parents[2] / "lib" / "keldyn_low_mismatch.csv"
+STUDY_GENERATOR = "keldyn.studies.low_mismatch"
+STUDY_COLUMNS = ("corner", "temp", "cell", "output", "extra_fF", "samples", "sigma_mV", "slope_mV_per_fF")
+STUDY_SAMPLES = 30
+SIGMAS = 3
+
+
+class StudyError(spice.SpiceError):
+    pass
 
 
 def verdict(corner):
@@ -22,11 +50,35 @@ def verdict(corner):
     return f"(q_low <= {low_limit(corner):.6g}) & (qn_low <= {low_limit(corner):.6g})"
 
 
-def deck(cell, corner, temp, steps=STEPS):
-    """One run that checks the window's ends and bisects the extra load.
+def receiver(cell):
+    """Lines that place the P cell on the N outputs, with its outputs on the stand-in load."""
+    if cell.name not in RECEIVERS:
+        raise spice.SpiceError(f"{cell.name}: no P cell is known to load its outputs")
+    name, others = RECEIVERS[cell.name]
+    nodes = {"A": "q", "A_N": "q_n", "CLK": "clk", "Q": "rq", "Q_N": "rq_n", "VDD": "vdd", "VSS": "vss"}
+    nodes |= others
+    return [
+        f".include {name}.spice",
+        STATED,
+        f"xload {' '.join(nodes[port] for port in CELLS[name].ports)} {name}",
+        "xlrq rq vdd nload",
+        "xlrq_n rq_n vdd nload",
+    ]
 
-    The clock and data follow the swing bench: the toggled pair discharges Q in the fourth evaluation,
-    where Q is sampled, and Q_N in the fifth, where Q_N is. The other pairs hold the base vector.
+
+def mismatch(header, corner, seed):
+    """A corner's header with the kit's mismatch models and a fixed seed."""
+    plain = f" mos_{corner.process}\n"
+    if (header + "\n").count(plain) != 1:
+        raise spice.SpiceError(f"no mos_{corner.process} section in the header to draw mismatch from")
+    return (header + "\n").replace(plain, f" mos_{corner.process}_mismatch\n") + f".option seed={seed}"
+
+
+def circuit(cell, corner, temp, title, seed=None):
+    """The cell under the swing bench's clock and data, with its stated load and an extra capacitor.
+
+    The toggled pair discharges Q in the fourth evaluation, where Q is sampled, and Q_N in the fifth,
+    where Q_N is. The other pairs hold the base vector.
     """
     vdd = corner.vdd
     period = corner.tclk
@@ -35,59 +87,191 @@ def deck(cell, corner, temp, steps=STEPS):
     if cell.switched(values) != "Q":
         values[cell.toggle] = 1 - values[cell.toggle]
     toggle, toggle_n = cell.toggle.lower(), f"{cell.toggle.lower()}_n"
-    fixed = {pin: volts for pin, volts in levels(cell, values, vdd).items() if pin.lower() not in (toggle, toggle_n)}
-    q_end, qn_end = 5 * period - 10e-12, 6 * period - 10e-12
-    start = 4.5 * period
+    fixed = {pin: volts for pin, volts in levels(cell, values, corner).items() if pin.lower() not in (toggle, toggle_n)}
     clock = f"pulse(0 {vdd} {period / 2:.6g} {EDGE:.6g} {EDGE:.6g} {period / 2 - EDGE:.6g} {period:.6g})"
     rising = f"pulse(0 {vdd} {period / 4:.6g} {EDGE:.6g} {EDGE:.6g} {period - EDGE:.6g} {2 * period:.6g})"
     falling = f"pulse({vdd} 0 {period / 4:.6g} {EDGE:.6g} {EDGE:.6g} {period - EDGE:.6g} {2 * period:.6g})"
-    lines = spice.bench(f"{cell.name} largest load at {corner.name}, {temp} C", corner, temp, cell.name,
-                        nodes) + [
-        STATED,
+    lines = spice.bench(title, corner, temp, cell.name, nodes)
+    if seed is not None:
+        lines[1] = mismatch(lines[1], corner, seed)
+    return lines + [
         f"vclk clk 0 {clock}",
         f"v{toggle} {toggle} 0 {rising if values[cell.toggle] else falling}",
         f"v{toggle_n} {toggle_n} 0 {falling if values[cell.toggle] else rising}",
     ] + [f"v{pin.lower()} {pin.lower()} 0 {volts:.6g}" for pin, volts in fixed.items()] + [
         "vmq q_pin q 0",
         "vmqn q_n_pin q_n 0",
-        "xlq q vdd nload",
-        "xlqn q_n vdd nload",
+        f"cwq q 0 {WIRE:.6g}",
+        f"cwqn q_n 0 {WIRE:.6g}",
         "cxq q 0 1f",
         "cxqn q_n 0 1f",
-        ".control",
+    ] + receiver(cell)
+
+
+def trial(corner):
+    """Control lines of one run at the extra load in the vector extra."""
+    period = corner.tclk
+    q_end, qn_end = 5 * period - 10e-12, 6 * period - 10e-12
+    return [
+        "alter cxq = $&extra",
+        "alter cxqn = $&extra",
+        f"tran 2p {6 * period:.6g} 0 20p",
+        f"meas tran q_low FIND v(q) AT={q_end:.6g}",
+        f"meas tran qn_low FIND v(q_n) AT={qn_end:.6g}",
+        f"meas tran q_charge INTEG i(vmq) FROM={4.5 * period:.6g} TO={q_end:.6g}",
+        f"let verdict = {verdict(corner)}",
+        "set works = $&verdict",
+        "set load = $&q_charge",
+        "set level = $&q_low",
+        "set level_n = $&qn_low",
+        "destroy all",
     ]
 
-    def trial():
-        return [
-            "alter cxq = $&extra",
-            "alter cxqn = $&extra",
-            f"tran 2p {6 * period:.6g} 0 20p",
-            f"meas tran q_low FIND v(q) AT={q_end:.6g}",
-            f"meas tran qn_low FIND v(q_n) AT={qn_end:.6g}",
-            f"meas tran q_charge INTEG i(vmq) FROM={start:.6g} TO={q_end:.6g}",
-            f"let verdict = {verdict(corner)}",
-            "set works = $&verdict",
-            "set load = $&q_charge",
-            "set level = $&q_low",
-            "destroy all",
-        ]
 
-    lines += spice.bisection("extra", *reversed(WINDOW), trial, steps)
+def deck(cell, corner, temp, steps=STEPS):
+    """One run that checks the window's ends and bisects the extra load."""
+    lines = circuit(cell, corner, temp, f"{cell.name} largest load at {corner.name}, {temp} C") + [".control"]
+    lines += spice.bisection("extra", *reversed(WINDOW), lambda: trial(corner), steps)
 
     # The load at the last working point, as charge over swing
-    lines += ["let extra = working"] + trial()
+    lines += ["let extra = working"] + trial(corner)
     lines += ["echo charge = $load", "echo level = $level", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def search(folder, cell, corner, temp, steps=STEPS):
-    """Largest extra load in farads, and the whole load at that point as charge over swing."""
+def levels_deck(cell, corner, temp, extras, seed=None):
+    """One run for each extra load, printing both low levels and the charge into Q."""
+    drawn = "nominal" if seed is None else f"mismatch seed {seed}"
+    lines = circuit(cell, corner, temp, f"{cell.name} low levels at {corner.name}, {temp} C, {drawn}", seed)
+    lines += [".control"]
+    for index, extra in enumerate(extras):
+        lines += [f"let extra = {extra:.6g}"] + trial(corner)
+        lines += [f"echo q_low_{index} = $level", f"echo qn_low_{index} = $level_n",
+                  f"echo charge_{index} = $load"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def low_levels(folder, cell, corner, temp, extras, seed=None):
+    """Low levels of Q and Q_N (V) and the whole load as charge over swing (F) at each extra load."""
+    values = spice.printed(spice.run(levels_deck(cell, corner, temp, extras, seed), folder))
+    found = []
+    for index, extra in enumerate(extras):
+        names = (f"q_low_{index}", f"qn_low_{index}", f"charge_{index}")
+        if not set(names) <= set(values):
+            raise spice.SpiceError(f"{folder}: no low levels printed for {extra * 1e15:.3f} fF")
+        level = values[names[0]]
+        found.append({"Q": level, "Q_N": values[names[1]], "load": -values[names[2]] / (corner.vdd - level)})
+    return found
+
+
+def edge(folder, cell, corner, temp, steps=STEPS):
+    """Largest extra load at which the nominal low levels meet the limit, and the whole load there."""
     printed = spice.run(deck(cell, corner, temp, steps), folder)
     end_failing, end_working, values = spice.bisected(printed, folder, ("result", "charge", "level"))
     if end_failing:
         raise spice.SpiceError(f"{cell.name}: meets the low level even with {WINDOW[1] * 1e15:.0f} fF more")
     if not end_working:
         raise spice.SpiceError(f"{cell.name}: misses the low level with the stated load alone")
+
     # The load discharged from VDD to the low level, so its charge flows back out of the pin
     capacitance = -values["charge"] / (corner.vdd - values["level"])
-    return {"extra": values["result"], "capacitance": capacitance, "level": values["level"]}
+    return {"extra": values["result"], "edge": capacitance, "level": values["level"]}
+
+
+def confirm_deck(cell, corner, temp, extra):
+    """One run with two trials: at the study's extra load, which must work, and one step beyond, which must not."""
+    lines = circuit(cell, corner, temp, f"{cell.name} load edge check at {corner.name}, {temp} C") + [".control"]
+    lines += [f"let extra = {extra:.6g}"] + trial(corner) + ["echo inside = $works", "echo charge = $load",
+                                                             "echo level = $level"]
+    lines += [f"let extra = {extra + STEP_WIDTH:.6g}"] + trial(corner) + ["echo beyond = $works"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def confirm(folder, cell, corner, temp, extra):
+    """The edge at the study's extra load, where two trials confirm it, or None."""
+    values = spice.printed(spice.run(confirm_deck(cell, corner, temp, extra), folder))
+    if not {"inside", "beyond", "charge", "level"} <= set(values):
+        raise spice.SpiceError(f"{folder}: the load edge check printed no result")
+    if values["inside"] != 1 or values["beyond"] != 0:
+        return None
+    capacitance = -values["charge"] / (corner.vdd - values["level"])
+    return {"extra": extra, "edge": capacitance, "level": values["level"]}
+
+
+def number(row, column, path):
+    try:
+        value = float(row[column])
+    except (TypeError, ValueError) as error:
+        raise StudyError(f"{path}: {column} of {row.get('cell')} at {row.get('corner')} is {row[column]!r}") from error
+    if not math.isfinite(value):
+        raise StudyError(f"{path}: {column} of {row.get('cell')} at {row.get('corner')} is {value}")
+    return value
+
+
+def study_rows(path=STUDY):
+    """Rows of the committed mismatch study, after checking its generator line and columns."""
+    path = Path(path)
+    if not path.exists():
+        raise StudyError(f"{path}: no mismatch study; run make low_mismatch")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith(f"# Generated by {STUDY_GENERATOR}"):
+        raise StudyError(f"{path}: the first line does not name {STUDY_GENERATOR}")
+    rows = list(csv.DictReader(line for line in lines[1:] if not line.startswith("#")))
+    if not rows:
+        raise StudyError(f"{path}: no rows")
+    missing = [column for column in STUDY_COLUMNS if column not in rows[0]]
+    if missing:
+        raise StudyError(f"{path}: no column {', '.join(missing)}")
+    return rows
+
+
+def margin(cell, corner, temp, path=STUDY):
+    """Load to keep back from the edge for mismatch: 3 sigma over the slope, the larger of Q and Q_N."""
+    found = {}
+    for row in study_rows(path):
+        if row["cell"] != cell.name or row["corner"] != corner.name or number(row, "temp", path) != temp:
+            continue
+        if row["output"] in found:
+            raise StudyError(f"{path}: two rows for {row['output']} of {cell.name} at {corner.name}")
+        found[row["output"]] = row
+    outputs = {}
+    for output in ("Q", "Q_N"):
+        if output not in found:
+            raise StudyError(f"{path}: no entry for {output} of {cell.name} at {corner.name}, {temp:g} C")
+        row = found[output]
+        samples = number(row, "samples", path)
+        sigma = number(row, "sigma_mV", path) * 1e-3
+        slope = number(row, "slope_mV_per_fF", path) * 1e-3 / 1e-15
+        if samples < STUDY_SAMPLES:
+            raise StudyError(f"{path}: {output} of {cell.name} at {corner.name} has {samples:g} samples, "
+                             f"not {STUDY_SAMPLES}")
+        if not sigma > 0:
+            raise StudyError(f"{path}: sigma of {output} of {cell.name} at {corner.name} is {sigma:g} V")
+        if not slope > 0:
+            raise StudyError(f"{path}: slope of {output} of {cell.name} at {corner.name} is {slope:g} V/F")
+        outputs[output] = {"margin": SIGMAS * sigma / slope, "sigma": sigma, "slope": slope,
+                           "study_extra": number(row, "extra_fF", path) * 1e-15}
+    return max(outputs.values(), key=lambda entry: entry["margin"])
+
+
+def search(folder, cell, corner, temp, steps=STEPS, study=STUDY):
+    """Edge of the nominal low level, and max_capacitance: the whole load there less the mismatch margin.
+
+    Loads are in farads, the level and sigma in volts and the slope in volts per farad.
+    """
+    kept = margin(cell, corner, temp, study)
+    known = kept.pop("study_extra")
+
+    # The study's edge, confirmed by two trials; a full search where they disagree, which must then
+    # find the same edge, or the study is out of date
+    found = confirm(folder, cell, corner, temp, known) or edge(folder, cell, corner, temp, steps)
+    if abs(found["extra"] - known) > STEP_WIDTH:
+        raise StudyError(f"{cell.name} at {corner.name}: the edge lies at {found['extra'] * 1e15:.3f} fF, the "
+                         f"study's at {known * 1e15:.3f} fF; run make low_mismatch")
+    capacitance = found["edge"] - kept["margin"]
+    if not capacitance > 0:
+        raise StudyError(f"{cell.name} at {corner.name}: the margin of {kept['margin'] * 1e15:.3f} fF "
+                         f"takes the whole load of {found['edge'] * 1e15:.3f} fF")
+    return found | kept | {"capacitance": capacitance}

@@ -2,7 +2,7 @@
 
 from keldyn.characterize import measure, spice
 from keldyn.characterize.arcs import levels
-from keldyn.characterize.cells import N_DROP, N_LOW
+from keldyn.characterize.cells import N_DROP
 from keldyn.characterize.maxcap import STATED
 
 EDGE = 50e-12
@@ -66,8 +66,8 @@ def runs(cell):
     return found
 
 
-def swing(cell, pin, vdd):
-    return vdd - N_DROP - N_LOW if pair_of(pin) in cell.driven else vdd
+def swing(cell, pin, corner):
+    return corner.vdd - N_DROP - corner.nlow if pair_of(pin) in cell.driven else corner.vdd
 
 
 def deck(cell, corner, temp):
@@ -83,13 +83,13 @@ def deck(cell, corner, temp):
     lines += [".control", "set wr_singlescale"]
 
     for name, pulsed, clock, values in runs(cell):
-        volts = levels(cell, values, vdd)
+        volts = levels(cell, values, corner)
         shapes = {pin: steady(level) for pin, level in volts.items()}
         for pin in pulsed:
             if pin == "CLK":
                 continue
             if pair_of(pin) in cell.driven:
-                shapes[pin] = pulse(N_LOW, vdd - N_DROP, START, invert=True)
+                shapes[pin] = pulse(corner.nlow, vdd - N_DROP, START, invert=True)
             else:
                 shapes[pin] = pulse(0.0, vdd, START, invert=volts[pin] > 0)
         if clock == "pulse":
@@ -103,7 +103,7 @@ def deck(cell, corner, temp):
         lines += spice.record(f"tran 1p {stop} 0 5p", f"{name}.txt", [current for current, _ in currents], currents)
 
     for index, (clock, values) in enumerate(states(cell).values()):
-        volts = levels(cell, values, vdd) | {"CLK": clock * vdd}
+        volts = levels(cell, values, corner) | {"CLK": clock * vdd}
         lines += [f"alter @v{pin.lower()}[pwl] = [ {steady(level)} ]" for pin, level in volts.items()]
         lines += ["op", f"echo leakage{index} = $&i(vvdd)", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
@@ -118,7 +118,7 @@ def evaluate(folder, printed, cell, corner):
     result = {"leakage": {}}
     for name, pulsed, clock, values in runs(cell):
         wave = spice.read_table(folder / f"{name}.txt", [f"i_{pin.lower()}" for pin in pulsed])
-        levels_now = levels(cell, values, vdd)
+        levels_now = levels(cell, values, corner)
         for pin in pulsed:
             def charge(window):
                 return measure.integral(wave["time"], wave[f"i_{pin.lower()}"], *window)
@@ -126,7 +126,7 @@ def evaluate(folder, printed, cell, corner):
             # Each pin rises in one window and falls in the other; the source delivers charge on a rise
             falls_first = pin != "CLK" and (pair_of(pin) in cell.driven or levels_now[pin] > 0)
             fall, rise = (early, late) if falls_first else (late, early)
-            scale = swing(cell, pin, vdd)
+            scale = swing(cell, pin, corner)
             result[pin] = {"rise": charge(rise) / scale, "fall": -charge(fall) / scale}
 
     values = spice.printed(printed)

@@ -2,6 +2,7 @@
 
 import json
 import multiprocessing
+import os
 import shutil
 from pathlib import Path
 
@@ -16,14 +17,14 @@ RAMPS = [slew / arcs.N.span for slew in (0.01e-9, 0.03e-9, 0.07e-9, 0.15e-9, 0.3
 # 0.40 V N low level ahead of it, and 0.07 V with 20 fF
 LOADS = {"n": [1e-15, 3e-15, 6e-15, 11e-15, 20e-15], "p": [1e-15, 2e-15, 3e-15, 5e-15, 8e-15]}
 
-# Setup and hold grid: three CLK edges by every data edge
+# Setup and hold grid: three CLK edges by every data edge, all searched in one run for each table
 CLOCK_RAMPS = [RAMPS[0], RAMPS[2], RAMPS[4]]
 DATA_RAMPS = RAMPS
 
-_worker = {}
+worker = {}
 
 
-def _start(root, netlists):
+def start_worker(root, netlists):
     """Give this worker its own run folder, holding a copy of each netlist."""
     identity = multiprocessing.current_process()._identity
     folder = spice.prepare(Path(root) / f"worker{identity[0] if identity else 0}")
@@ -31,31 +32,38 @@ def _start(root, netlists):
         source = Path(netlists) / f"{name}.spice"
         if source.exists():
             shutil.copy(source, folder / f"{name}.spice")
-    _worker["folder"] = folder
+    worker["folder"] = folder
 
 
 def job(task):
     """Run one deck and return its key with its results."""
     kind, cell_name, corner, temp, detail = task
-    folder = _worker["folder"]
+    folder = worker["folder"]
     cell = CELLS[cell_name]
     if not (folder / f"{cell_name}.spice").exists():
         raise spice.SpiceError(f"no extracted netlist for {cell_name}")
     if kind == "arc":
-        output, term, side, full = detail
+        output, term, side, full, driver = detail
         values = cell.sides(cell.terms[output][term])[side]
         loads = LOADS[cell.kind]
         if cell.kind == "n":
             spice.run(arcs.deck(cell, output, values, corner, temp, full, loads), folder)
             return task, arcs.evaluate(folder, output, corner, full, loads)
+        deck = arcs.p_deck(cell, output, cell.terms[output][term], values, corner, temp, full, loads, driver)
+        printed = spice.run(deck, folder)
+        spice.run(arcs.clock_deck(cell, output, cell.terms[output][term], values, corner, temp, full, loads), folder)
+        return task, arcs.p_evaluate(folder, output, corner, full, loads, printed)
+    if kind == "driver":
+        output, term = detail
         if not (folder / f"{arcs.DRIVER}.spice").exists():
             raise spice.SpiceError(f"no extracted netlist for {arcs.DRIVER}, which drives the P data inputs")
-        deck = arcs.p_deck(cell, output, cell.terms[output][term], values, corner, temp, full, loads)
-        printed = spice.run(deck, folder)
-        return task, arcs.p_evaluate(folder, output, corner, full, loads, printed)
+        values = cell.sides(cell.terms[output][term])[0]
+        deck = arcs.driver_deck(cell, output, cell.terms[output][term], values, corner, temp, RAMPS,
+                                LOADS[cell.kind][0])
+        return task, arcs.driver_loads(spice.run(deck, folder), cell, output, cell.terms[output][term], corner, RAMPS)
     if kind == "constraint":
-        pair, check, edge, clock, data = detail
-        return task, constraints.search(folder, cell, pair, check, edge, corner, temp, clock, data)
+        pair, check = detail
+        return task, constraints.search(folder, cell, pair, check, corner, temp, CLOCK_RAMPS, DATA_RAMPS)
     if kind == "maxcap":
         return task, maxcap.search(folder, cell, corner, temp)
     if kind == "pins":
@@ -65,24 +73,33 @@ def job(task):
 
 
 def tasks(cells, corners):
+    """Every run: one for each table of setup or hold, and one for each arc, side state and edge."""
     for corner in corners:
-        for temp in corner.temps:
-            for name in cells:
-                cell = CELLS[name]
-                yield ("pins", name, corner, temp, None)
-                if cell.kind == "n":
-                    yield ("maxcap", name, corner, temp, None)
-                for pair in cell.checked:
-                    for check in constraints.WINDOWS:
-                        for edge in ("rise", "fall"):
-                            for clock in CLOCK_RAMPS:
-                                for data in DATA_RAMPS:
-                                    yield ("constraint", name, corner, temp, (pair, check, edge, clock, data))
-                for output, terms in cell.terms.items():
-                    for term, values in enumerate(terms):
-                        for side in range(len(cell.sides(values))):
-                            for full in RAMPS:
-                                yield ("arc", name, corner, temp, (output, term, side, full))
+        for name in cells:
+            cell = CELLS[name]
+            yield ("pins", name, corner, corner.temp, None)
+            if cell.kind == "n":
+                yield ("maxcap", name, corner, corner.temp, None)
+            for pair in cell.checked:
+                for check in constraints.WINDOWS:
+                    yield ("constraint", name, corner, corner.temp, (pair, check))
+            for output, terms in cell.terms.items():
+                for term, values in enumerate(terms):
+                    if cell.kind == "p":
+                        yield ("driver", name, corner, corner.temp, (output, term))
+                        continue
+                    for side in range(len(cell.sides(values))):
+                        for full in RAMPS:
+                            yield ("arc", name, corner, corner.temp, (output, term, side, full, None))
+
+
+def p_arcs(drivers):
+    """The P arc runs, each with the driver's load that its term and edge found."""
+    for (name, corner, output, term), loads in drivers.items():
+        cell = CELLS[name]
+        for side in range(len(cell.sides(cell.terms[output][term]))):
+            for full in RAMPS:
+                yield ("arc", name, corner, corner.temp, (output, term, side, full, loads[full]))
 
 
 def _plain(value):
@@ -96,28 +113,48 @@ def _plain(value):
     return value
 
 
+def timed(task):
+    """A job with the processor seconds and the transients that its ngspice runs took."""
+    before, count = os.times(), spice.transients
+    result = job(task)
+    after = os.times()
+    spent = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    return result, (spent, spice.transients - count)
+
+
 def run_all(cells, corners, netlists, root, workers):
-    """Every job, with the results gathered by corner, temperature and cell."""
+    """Every job, with the results gathered by corner and cell, and the processor seconds of each.
+
+    The P arcs wait for the driver loads of their terms, so they run as a second phase.
+    """
     Path(root).mkdir(parents=True, exist_ok=True)
-    # Longest runs first, so that no worker is left with them at the end
-    todo = sorted(tasks(cells, corners), key=lambda task: task[0] not in ("constraint", "maxcap"))
     results = {}
-    with multiprocessing.Pool(workers, initializer=_start, initargs=(root, netlists)) as pool:
-        for done, (task, value) in enumerate(pool.imap_unordered(job, todo), 1):
-            kind, name, corner, temp, detail = task
-            entry = results.setdefault(corner.name, {}).setdefault(temp, {}).setdefault(name, {})
-            if kind == "arc":
-                output, term, side, full = detail
-                entry.setdefault("arcs", {}).setdefault((output, term), {}).setdefault(side, {})[full] = value
-            elif kind == "constraint":
-                pair, check, edge, clock, data = detail
-                table = entry.setdefault("constraints", {}).setdefault(pair, {}).setdefault(check, {})
-                table.setdefault(edge, {})[(clock, data)] = value
-            elif kind == "maxcap":
-                entry["max_capacitance"] = value
-            else:
-                entry["pins"] = value
-            if done % 20 == 0 or done == len(todo):
-                print(f"characterise: {done} of {len(todo)} runs done", flush=True)
+    seconds = {}
+    drivers = {}
+    with multiprocessing.Pool(workers, initializer=start_worker, initargs=(root, netlists)) as pool:
+        # Longest runs first, so that no worker is left with them at the end
+        first = sorted(tasks(cells, corners), key=lambda task: task[0] not in ("constraint", "maxcap", "driver"))
+        for phase in (first, None):
+            todo = first if phase is not None else list(p_arcs(drivers))
+            for done, ((task, value), spent) in enumerate(pool.imap_unordered(timed, todo), 1):
+                kind, name, corner, temp, detail = task
+                key = (name, corner.name, kind)
+                previous = seconds.get(key, (0.0, 0, 0))
+                seconds[key] = (previous[0] + spent[0], previous[1] + 1, previous[2] + spent[1])
+                entry = results.setdefault(corner.name, {}).setdefault(name, {})
+                if kind == "arc":
+                    output, term, side, full, _ = detail
+                    entry.setdefault("arcs", {}).setdefault((output, term), {}).setdefault(side, {})[full] = value
+                elif kind == "driver":
+                    drivers[(name, corner, *detail)] = value
+                elif kind == "constraint":
+                    pair, check = detail
+                    entry.setdefault("constraints", {}).setdefault(pair, {})[check] = value
+                elif kind == "maxcap":
+                    entry["max_capacitance"] = value
+                else:
+                    entry["pins"] = value
+                if done % 20 == 0 or done == len(todo):
+                    print(f"characterise: {done} of {len(todo)} runs done", flush=True)
     (Path(root) / "results.json").write_text(json.dumps(_plain(results), indent=1))
-    return results
+    return results, seconds

@@ -7,8 +7,13 @@ from pathlib import Path
 
 import numpy
 
+
 class SpiceError(RuntimeError):
     pass
+
+
+# Transients that this process's ngspice runs have simulated
+transients = 0
 
 
 def kit():
@@ -27,13 +32,13 @@ def prepare(folder):
     return folder
 
 
-def header(corner, temp):
+def header(corner, temp, reltol=1e-4):
     """Model and condition lines for a corner at one temperature."""
     return "\n".join([
         f".lib {kit() / 'libs.tech' / 'ngspice' / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
         f".temp {temp}",
         f".param vdd={corner.vdd}",
-        ".option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17",
+        f".option method=gear reltol={reltol:g} abstol=1e-12 chgtol=1e-16",
     ])
 
 
@@ -49,6 +54,8 @@ def run(deck, folder, timeout=600):
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"{path}: ngspice ran past {timeout} s") from error
     (folder / "deck.log").write_text(result.stdout + result.stderr)
+    global transients
+    transients += result.stdout.count("No. of Data Rows")
     if result.returncode != 0 or re.search(r"^\s*(Error|error)\b", result.stdout + result.stderr, re.M):
         raise SpiceError(f"{path}: ngspice failed, see {folder / 'deck.log'}")
     return result.stdout
@@ -83,11 +90,11 @@ def printed(text):
     return values
 
 
-def bench(title, corner, temp, cell, nodes):
+def bench(title, corner, temp, cell, nodes, reltol=1e-4):
     """Opening lines of a deck: title, models, the cell's netlist, the cell and its supplies."""
     return [
         f"* {title}",
-        header(corner, temp),
+        header(corner, temp, reltol),
         f".include {cell}.spice",
         f"xdut {' '.join(nodes)} {cell}",
         "vvdd vdd 0 {vdd}",

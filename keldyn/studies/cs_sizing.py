@@ -52,8 +52,7 @@ class Stage:
     kind: str
     rail: str
     cs_model: str
-    load_bench: str
-    load_extra: str
+    bench: str
     figures: tuple
     instance: str
     output: str
@@ -61,13 +60,18 @@ class Stage:
 
 
 # Each stage in its bench: the instance and output that evaluate in cycle 4 (A = 1), and the N
-# output that drives a P stage
+# output that drives a P stage. The bench also states the stage's load.
 STAGES = {
-    "kd_dyn_inv_1": Stage("kd_dyn_inv_1", "N", "VDD", "sg13_lv_pmos", "swing", "cextra", ("n_low",),
-                          "xinv", "inv_q", ""),
-    "kd_dyp_inv_1": Stage("kd_dyp_inv_1", "P", "VSS", "sg13_lv_nmos", "nora", "pextra",
-                          ("p_diff", "p_low", "p_drive"), "xp1", "pq", "nq"),
+    "kd_dyn_inv_1": Stage("kd_dyn_inv_1", "N", "VDD", "sg13_lv_pmos", "swing", ("n_low",), "xinv", "inv_q", ""),
+    "kd_dyp_inv_1": Stage("kd_dyp_inv_1", "P", "VSS", "sg13_lv_nmos", "nora", ("p_diff", "p_low", "p_drive"),
+                          "xp1", "pq", "nq"),
 }
+
+# Nets of the C_out deck that a stated load may reach besides the stage's outputs
+SHARED_NETS = {"0", "vdd", "vss", "clk"}
+
+# Clock edge of the C_out deck
+EDGE = 20e-12
 
 
 @dataclass(frozen=True)
@@ -236,51 +240,174 @@ def instance(device, nodes):
     return f"x{device.name.lower()} {' '.join(renamed)} {device.model} {parameters}"
 
 
-def load_subcircuit(deck, extra):
-    """The nload subcircuit of a bench, with its extra load set to none."""
-    text = Path(deck).read_text()
-    match = re.search(r"^\.subckt\s+nload\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if not match:
-        raise StudyError(f"{deck}: no nload subcircuit")
-    if extra not in match[0]:
-        raise StudyError(f"{deck}: nload has no parameter {extra}")
-    return [f".param {extra}=0", match[0]]
+def ports(path, cell):
+    """Pin names of a cell's subcircuit, in order."""
+    for line in joined(path):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word.upper() for word in words[2:]]
+    raise StudyError(f"{path}: no subcircuit {cell}")
+
+
+def elements(deck):
+    """Top-level elements of a deck as (name, nodes, model, line), and its own subcircuits by name."""
+    found, subcircuits, inside = [], {}, None
+    for line in joined(deck):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise StudyError(f"{deck}: unreadable line {line.strip()!r}")
+            inside = words[1].lower()
+            subcircuits[inside] = [line]
+        elif inside:
+            subcircuits[inside].append(line)
+            if keyword == ".ends":
+                inside = None
+        elif keyword.startswith("."):
+            continue
+        elif keyword[0] == "x":
+            names = [word for word in words[1:] if "=" not in word]
+            if len(names) < 2:
+                raise StudyError(f"{deck}: unreadable instance {line.strip()!r}")
+            found.append((keyword, [node.lower() for node in names[:-1]], names[-1].lower(), line))
+        elif keyword[0] in "crlvi":
+            if len(words) < 4:
+                raise StudyError(f"{deck}: unreadable element {line.strip()!r}")
+            found.append((keyword, [node.lower() for node in words[1:3]], "", line))
+        else:
+            raise StudyError(f"{deck}: element {words[0]} is not one the study can follow")
+    if inside:
+        raise StudyError(f"{deck}: subcircuit {inside} has no .ends")
+    return found, subcircuits
+
+
+def stated_load(deck, netlist, stage, conditions):
+    """Lines for the C_out deck that place every element of the bench hung on the stage's outputs.
+
+    The walk starts at the outputs of the stage's instance and follows nets through the other
+    elements until it reaches a net that a source drives. The outputs become q and q_n, other
+    nets and elements take a prefix, and the bench parameters are set to the point read.
+    """
+    found, subcircuits = elements(deck)
+    pins = ports(netlist, stage.cell)
+    dut = [element for element in found if element[0] == stage.instance]
+    if len(dut) != 1 or dut[0][2] != stage.cell or len(dut[0][1]) != len(pins):
+        raise StudyError(f"{deck}: no instance {stage.instance} of {stage.cell} with {len(pins)} pins")
+    nets = dict(zip(pins, dut[0][1]))
+    outputs = {nets["Q"]: "q", nets["Q_N"]: "q_n"}
+    driven = {node for name, nodes, _, _ in found if name[0] in "vi" for node in nodes} | {"0"}
+    if driven & set(outputs):
+        raise StudyError(f"{deck}: a source drives an output of {stage.instance}")
+
+    # Walk the nets from the outputs
+    chosen, queue, seen = [], list(outputs), set(outputs)
+    while queue:
+        net = queue.pop()
+        for element in found:
+            name, nodes = element[0], element[1]
+            if net not in nodes or name == stage.instance or element in chosen:
+                continue
+            if name[0] in "vi":
+                raise StudyError(f"{deck}: source {name} sits on the load of {stage.instance}")
+            chosen.append(element)
+            for node in nodes:
+                if node not in seen and node not in driven:
+                    seen.add(node)
+                    queue.append(node)
+    if not chosen:
+        raise StudyError(f"{deck}: nothing loads the outputs of {stage.instance}")
+    chosen.sort(key=found.index)
+
+    # Rename the nets and elements, and place the subcircuits they use
+    reached = {node for _, nodes, _, _ in chosen for node in nodes if node in driven}
+    if not reached <= SHARED_NETS:
+        raise StudyError(f"{deck}: the load of {stage.instance} reaches {sorted(reached - SHARED_NETS)}")
+    names = {net: outputs.get(net, net if net in driven else f"load_{net}") for net in seen | reached}
+    lines, used = [], []
+    for name, nodes, model, line in chosen:
+        words = line.split()
+        words[0] = f"{name[0]}load_{name}"
+        for index, node in enumerate(nodes, start=1):
+            words[index] = names[node]
+        lines.append(" ".join(words))
+        if model and model not in used:
+            used.append(model)
+    includes = [f".include {model}.spice" for model in used if model.startswith("kd_")]
+    for model in used:
+        if not model.startswith(("kd_", "sg13_")):
+            if model not in subcircuits:
+                raise StudyError(f"{deck}: no subcircuit {model} for the load of {stage.instance}")
+            includes += subcircuits[model]
+
+    # Set the bench parameters of the point
+    text = "\n".join(includes + lines)
+    wanted = set()
+    for expression in re.findall(r"\{([^}]*)\}", text):
+        wanted |= {word.lower() for word in re.findall(r"(?<![\w.])[a-zA-Z_]\w*", expression)}
+    unknown = wanted - set(conditions) - {"vdd"}
+    if unknown:
+        raise StudyError(f"{deck}: the load of {stage.instance} uses {sorted(unknown)}, "
+                         "which the point does not set")
+    return [f".param {key}={value:.6g}" for key, value in conditions.items()] + includes + lines
 
 
 # Measurements
 
-def charge_deck(corner, temp, body, node, start, end):
-    """Ramp a node from start to end and back, and record the current its source delivers."""
-    times = [0, SETTLE, SETTLE + RAMP, 2 * SETTLE + RAMP, 2 * SETTLE + 2 * RAMP, 3 * SETTLE + 2 * RAMP]
+def ramps(delay):
+    """Corners of the ramp there and back, the first settling window starting at delay."""
+    return [delay + at for at in (SETTLE, SETTLE + RAMP, 2 * SETTLE + RAMP, 2 * SETTLE + 2 * RAMP,
+                                  3 * SETTLE + 2 * RAMP)]
+
+
+def charge_deck(corner, body, node, start, end, delay=0.0):
+    """Hold a node at start, ramp it to end and back after delay, and record the current its source delivers."""
+    times = [0] + ramps(delay)
     levels = [start, start, end, end, start, start]
     ramp = " ".join(f"{at:.6g} {level:.6g}" for at, level in zip(times, levels))
-    lines = [f"* C_S study: charge on {node} from {start:.4g} V to {end:.4g} V", spice.header(corner, temp)]
+    lines = [f"* C_S study: charge on {node} from {start:.4g} V to {end:.4g} V", spice.header(corner, corner.temp)]
     lines += body + ["vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vnode {node} 0 pwl({ramp})", ".control",
                      "set wr_singlescale"]
     lines += spice.record(f"tran 1p {times[-1]:.6g}", "charge.txt", ["i_node"], [("i_node", "vnode")])
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
-def capacitance(folder, start, end):
-    """Charge over the swing from a charge run, in farads.
-
-    The ramp there and back takes equal windows, so leakage cancels in the difference.
-    """
+def ramp_capacitances(folder, start, end, delay=0.0):
+    """Capacitance over the ramp there and over the ramp back, from a charge run, in farads."""
     if start == end:
         raise StudyError("a charge measurement needs two different levels")
     data = spice.read_table(Path(folder) / "charge.txt", ["i_node"])
-    there = measure.integral(data["time"], data["i_node"], SETTLE / 2, 1.5 * SETTLE + RAMP)
-    back = measure.integral(data["time"], data["i_node"], 1.5 * SETTLE + RAMP, 2.5 * SETTLE + 2 * RAMP)
-    return positive((there - back) / (2 * (end - start)), "measured capacitance")
+    first, _, turn, _, last = ramps(delay)
+    there = measure.integral(data["time"], data["i_node"], first - SETTLE / 2, turn - SETTLE / 2)
+    back = measure.integral(data["time"], data["i_node"], turn - SETTLE / 2, last - SETTLE / 2)
+    return (positive(there / (end - start), "capacitance over the ramp there"),
+            positive(-back / (end - start), "capacitance over the ramp back"))
 
 
-def measure_capacitance(folder, corner, temp, body, node, start, end):
-    spice.run(charge_deck(corner, temp, body, node, start, end), folder)
-    return capacitance(folder, start, end)
+def capacitance(folder, start, end, delay=0.0):
+    """Charge over the swing from a charge run, in farads.
+
+    The ramp there and back takes equal windows, so leakage cancels in the mean.
+    """
+    return sum(ramp_capacitances(folder, start, end, delay)) / 2
 
 
-def threshold_deck(corner, temp, body, source, start, stop, current_source):
-    lines = [f"* C_S study: threshold sweep of {source}", spice.header(corner, temp)]
+def measure_capacitance(folder, corner, body, node, start, end, delay=0.0):
+    spice.run(charge_deck(corner, body, node, start, end, delay), folder)
+    return capacitance(folder, start, end, delay)
+
+
+def output_capacitance(folder, corner, stage, load, start, end):
+    """C_out of a stage under its stated load, as the mean of both ramps and over the ramp of evaluation alone."""
+    delay = output_delay(corner)
+    spice.run(charge_deck(corner, output_body(stage, load, corner), "q", start, end, delay), folder)
+    return capacitance(folder, start, end, delay), ramp_capacitances(folder, start, end, delay)[0]
+
+
+def threshold_deck(corner, body, source, start, stop, current_source):
+    lines = [f"* C_S study: threshold sweep of {source}", spice.header(corner, corner.temp)]
     lines += body + ["vvdd vdd 0 {vdd}", ".control", "set wr_singlescale", f"dc {source} {start:.6g} {stop:.6g} 1m",
                      f"let i_drain = abs(i({current_source}))", "wrdata threshold.txt i_drain", "quit", ".endc",
                      ".end", ""]
@@ -307,7 +434,7 @@ def threshold_level(found):
     return THRESHOLD_CURRENT * width / lengths.pop()
 
 
-def pullup_threshold(folder, corner, temp, found, level):
+def pullup_threshold(folder, corner, found, level):
     """|Vt,p| of the P pull-up with its gate at the N low level and its well on VDD.
 
     The source rises from the gate level until the drain current reaches the threshold
@@ -319,33 +446,42 @@ def pullup_threshold(folder, corner, temp, found, level):
     nodes = {"Q": "drain", "A": "gate", others.pop(): "source", "VDD": "vdd"}
     body = [instance(device, nodes) for device in found]
     body += ["vdrain drain 0 0", f"vgate gate 0 {level:.6g}", f"vsource source 0 {level:.6g}"]
-    spice.run(threshold_deck(corner, temp, body, "vsource", level, corner.vdd, "vdrain"), folder)
+    spice.run(threshold_deck(corner, body, "vsource", level, corner.vdd, "vdrain"), folder)
     data = spice.read_table(Path(folder) / "threshold.txt", ["i_drain"])
     return crossing(data["time"], data["i_drain"], threshold_level(found)) - level
 
 
-def precharge_threshold(folder, corner, temp, found):
+def precharge_threshold(folder, corner, found):
     """|Vt,p| of the N cell's precharge PMOS, with source and well on VDD."""
     nodes = {"Q": "drain", "CLK": "gate", "VDD": "vdd"}
     body = [instance(device, nodes) for device in found] + ["vdrain drain 0 0", "vgate gate 0 0"]
-    spice.run(threshold_deck(corner, temp, body, "vgate", 0, corner.vdd, "vdrain"), folder)
+    spice.run(threshold_deck(corner, body, "vgate", 0, corner.vdd, "vdrain"), folder)
     data = spice.read_table(Path(folder) / "threshold.txt", ["i_drain"])
     return corner.vdd - crossing(data["time"], data["i_drain"], threshold_level(found))
 
 
-def output_body(stage, load):
-    """The cell in evaluation with both input devices off, Q_N held at its rest level and Q free."""
+def output_body(stage, load, corner):
+    """The cell with its stated load, with both input devices off, Q_N held at its rest level and Q free.
+
+    CLK is low for the bench's first half period, so that a P cell in the load is pre-discharged
+    as in the bench, and high from then on. The ramp of Q must start after output_delay.
+    """
     vdd, zero = "{vdd}", "0"
     inputs, other = (zero, vdd) if stage.kind == "N" else (vdd, zero)
-    return [f".include {stage.cell}.spice"] + load + [
+    rise = corner.tclk / 2
+    own = f".include {stage.cell}.spice"
+    return [own] + [line for line in load if line != own] + [
         f"xdut a a_n clk q q_n vdd vss {stage.cell}",
-        "vclk clk 0 {vdd}",
+        f"vclk clk 0 pwl(0 0 {rise:.6g} 0 {rise + EDGE:.6g} {vdd})",
         f"va a 0 {inputs}",
         f"va_n a_n 0 {inputs}",
         f"vq_n q_n 0 {other}",
-        "xl1 q vdd nload",
-        "xl2 q_n vdd nload",
     ]
+
+
+def output_delay(corner):
+    """Time from the start of the C_out deck to the end of its clock edge."""
+    return corner.tclk / 2 + EDGE
 
 
 # Charge accounting in the bench
@@ -404,18 +540,27 @@ def probed(path, cell, cuts):
     return "\n".join(lines) + "\n"
 
 
-def bench_deck(corner, temp, bench, conditions, includes, vectors):
+def bench_cells(bench):
+    """The library cells that a bench instantiates."""
+    path = Path(bench)
+    if not path.exists():
+        raise StudyError(f"{path} is missing")
+    return sorted(set(re.findall(r"^x\S*\s.*?\b(kd_\w+)\s*$", path.read_text(), re.M | re.I)))
+
+
+def bench_deck(corner, bench, conditions, includes, vectors):
     """A signoff bench run as signoff runs it, writing vectors of the whole transient."""
     text = re.sub(r"^\.end\s*$", "", Path(bench).read_text(), flags=re.M)
     parameters = [f"tclk={corner.tclk:.6g}"] + [f"{key}={value:.6g}" for key, value in conditions.items()]
-    lines = [f"* C_S study: charge accounting in {bench}", spice.header(corner, temp), f".param {' '.join(parameters)}"]
+    lines = [f"* C_S study: charge accounting in {bench}", spice.header(corner, corner.temp),
+             f".param {' '.join(parameters)}"]
     lines += [f".include {name}" for name in includes] + [text, ".control", "set wr_singlescale", "run",
                                                            f"wrdata accounting.txt {' '.join(vectors)}",
                                                            "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def accounting(folder, stage, corner, temp, found, bench):
+def accounting(folder, stage, corner, found, bench):
     """Charges of the evaluation in cycle 4 of the stage's own bench, in fC.
 
     output and cs are the charges that the output and C_S give or take in the sense of the flow
@@ -428,8 +573,7 @@ def accounting(folder, stage, corner, temp, found, bench):
     folder = Path(folder)
     cuts, node, tail = probes(stage, found)
     (folder / f"{stage.cell}_probed.spice").write_text(probed(folder / f"{stage.cell}.spice", stage.cell, cuts))
-    cells = re.findall(r"^x\S*\s.*?\b(kd_\w+)\s*$", Path(bench).read_text(), re.M | re.I)
-    includes = [f"{name}_probed.spice" if name == stage.cell else f"{name}.spice" for name in sorted(set(cells))]
+    includes = [f"{name}_probed.spice" if name == stage.cell else f"{name}.spice" for name in bench_cells(bench)]
     for name in includes:
         if not (folder / name).exists():
             raise StudyError(f"{folder / name} is missing for {bench}")
@@ -439,7 +583,7 @@ def accounting(folder, stage, corner, temp, found, bench):
         nodes["drive"] = f"v({stage.drive})"
     currents = {probe: f"i(v.{stage.instance}.v{probe})" for probe in cuts}
     conditions = FIGURES[stage.figures[0]][1]
-    spice.run(bench_deck(corner, temp, bench, conditions, includes, list(nodes.values()) + list(currents.values())),
+    spice.run(bench_deck(corner, bench, conditions, includes, list(nodes.values()) + list(currents.values())),
               folder)
     data = spice.read_table(folder / "accounting.txt", list(nodes) + list(currents))
 
@@ -529,11 +673,14 @@ class Report:
             raise StudyError(f"{path}: no spec check with items")
         self.items = {item.get("name"): item for item in spec["items"] if isinstance(item, dict)}
         self.figures = self.report.get("figures", {})
-        with open(limits, "rb") as handle:
-            table = tomllib.load(handle)
+        try:
+            with open(limits, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as failure:
+            raise StudyError(f"{limits}: unreadable ({failure})") from failure
         self.rows = table.get("spec", [])
         self.benches = {bench["name"]: bench["deck"] for bench in table.get("bench", [])}
-        self.temps = {corner["name"]: float(corner["temp"]) for corner in table.get("corner", [])}
+        self.corners = {corner.get("name") for corner in table.get("corner", [])}
         self.values = read_values(self.folder / "spec" / "values.csv")
 
     def rows_of(self, figure):
@@ -550,10 +697,10 @@ class Report:
                                  f"({value!r})")
         return names
 
-    def value(self, figure, conditions, corner, temp):
-        """The figure at one corner, temperature and set of bench parameters."""
+    def value(self, figure, conditions, corner):
+        """The figure at one corner and set of bench parameters."""
         names = self.rows_of(figure)
-        if corner not in self.temps:
+        if corner not in self.corners:
             raise StudyError(f"unknown corner {corner}")
         wanted = dict(conditions)
         found = set()
@@ -561,11 +708,11 @@ class Report:
             if entry.row not in names or entry.corner != corner or entry.sample is not None:
                 continue
             parameters = dict(entry.parameters)
-            if parameters.pop("temp", self.temps[corner]) != temp or set(parameters) != set(wanted):
+            if set(parameters) != set(wanted):
                 continue
             if all(math.isclose(parameters[key], wanted[key], rel_tol=1e-6, abs_tol=1e-21) for key in wanted):
                 found.add(entry.value)
-        where = " ".join([corner, f"temp={temp:g}"] + [f"{key}={value:g}" for key, value in wanted.items()])
+        where = " ".join([corner] + [f"{key}={value:g}" for key, value in wanted.items()])
         if not found:
             raise StudyError(f"{figure} has no value at {where} in {self.folder / 'spec' / 'values.csv'}")
         if len(found) > 1:
@@ -585,7 +732,7 @@ class Report:
                 raise StudyError(f"{path} changed after the signoff run; run make test")
 
 
-# One corner and temperature of one stage
+# One corner of one stage
 
 _worker = {}
 
@@ -599,23 +746,23 @@ def _start(root, netlists):
 
 
 def point(task):
-    """Measure C_out, C_S and |Vt,p| of a stage at one corner and temperature, predict its swing, and
-    account for the charge of its evaluation in its bench."""
-    stage, corner, temp, measured, load, bench = task
+    """Measure C_out, C_S and |Vt,p| of a stage at one corner, predict its swing, and account for the
+    charge of its evaluation in its bench."""
+    stage, corner, measured, load, bench = task
     folder = _worker["folder"]
     found = devices(folder / f"{stage.cell}.spice", stage.cell)
     vdd = corner.vdd
     cs = cs_devices(found, stage.rail, stage.cs_model)
     cs_nodes = {cs[0].gate: "node", stage.rail: stage.rail.lower()}
     cs_body = [instance(device, cs_nodes) for device in cs]
-    where = {"stage": stage.kind, "cell": stage.cell, "corner": corner.name, "temp_C": temp}
+    where = {"stage": stage.kind, "cell": stage.cell, "corner": corner.name, "temp_C": corner.temp}
 
     # Measure C_out, C_S and |Vt,p| over the node's range and predict the swing
     if stage.kind == "N":
         level = measured["n_low"]
-        vt = precharge_threshold(folder, corner, temp, switched(found, "sg13_lv_pmos", "CLK", "Q"))
-        c_s = measure_capacitance(folder, corner, temp, cs_body, "node", 0.0, level)
-        c_out = measure_capacitance(folder, corner, temp, output_body(stage, load), "q", vdd, level)
+        vt = precharge_threshold(folder, corner, switched(found, "sg13_lv_pmos", "CLK", "Q"))
+        c_s = measure_capacitance(folder, corner, cs_body, "node", 0.0, level)
+        c_out, c_out_eval = output_capacitance(folder, corner, stage, load, vdd, level)
         swing = vdd - level
         predicted = {"eq2": eq2_swing(c_s, c_out, vdd, vt), "bounded": vdd - n_level(c_s, c_out, vdd)}
         levels = {"eq2": vdd - predicted["eq2"], "bounded": n_level(c_s, c_out, vdd)}
@@ -623,11 +770,11 @@ def point(task):
         level = measured["p_drive"]
         start = measured["p_low"]
         swing = measured["p_diff"]
-        vt = pullup_threshold(folder, corner, temp, switched(found, "sg13_lv_pmos", "A", "Q"), level)
+        vt = pullup_threshold(folder, corner, switched(found, "sg13_lv_pmos", "A", "Q"), level)
         turn_off = level + vt
         positive(vdd - turn_off, "VDD - V_NL - |Vt,p|")
-        c_s = measure_capacitance(folder, corner, temp, cs_body, "node", vdd, turn_off)
-        c_out = measure_capacitance(folder, corner, temp, output_body(stage, load), "q", start, start + swing)
+        c_s = measure_capacitance(folder, corner, cs_body, "node", vdd, turn_off)
+        c_out, c_out_eval = output_capacitance(folder, corner, stage, load, start, start + swing)
         predicted = {"eq2": eq2_swing(c_s, c_out, vdd, vt), "bounded": p_swing(c_s, c_out, vdd, level, vt)}
         levels = {}
 
@@ -636,6 +783,7 @@ def point(task):
     row = dict(where, **{
         "vdd_V": vdd,
         "c_out_fF": c_out * 1e15,
+        "c_out_eval_fF": c_out_eval * 1e15,
         "c_s_fF": c_s * 1e15,
         "vt_V": vt,
         "v_nl_V": level,
@@ -652,7 +800,7 @@ def point(task):
     })
 
     # Account for the charge of every net around C_S in the same evaluation in the bench
-    charges = accounting(folder, stage, corner, temp, found, bench)
+    charges = accounting(folder, stage, corner, found, bench)
     extra = (charges["clock_fC"] + charges["input_gate_fC"] + charges["body_fC"] + charges["tail_fC"] + charges["cs_net_fC"] - charges["reset_fC"]) * 1e-15
     shared = positive(c_out + c_s, "C_S + C_out")
     meeting = (c_out * charges["out_start_V"] + c_s * charges["cs_start_V"]) / shared
@@ -664,14 +812,15 @@ def point(task):
         "turn_off_V": charges["drive_end_V"] + vt if stage.drive else None,
     })
     second.setdefault("drive_end_V", None)
-    print(f"cs_sizing: {stage.cell} {corner.name} {temp:g} C: C_out {c_out * 1e15:.2f} fF, C_S {c_s * 1e15:.2f} fF, "
+    print(f"cs_sizing: {stage.cell} {corner.name}: C_out {c_out * 1e15:.2f} fF, C_S {c_s * 1e15:.2f} fF, "
           f"|Vt,p| {vt:.3f} V, output ends at {charges['out_end_V']:.3f} V in the bench", flush=True)
     return row, second
 
 
 # Tables
 
-COLUMNS = ["stage", "cell", "corner", "temp_C", "vdd_V", "c_out_fF", "c_s_fF", "vt_V", "v_nl_V", "eq2_swing_V",
+COLUMNS = ["stage", "cell", "corner", "temp_C", "vdd_V", "c_out_fF", "c_out_eval_fF", "c_s_fF", "vt_V", "v_nl_V",
+           "eq2_swing_V",
            "bounded_swing_V", "measured_swing_V", "eq2_error", "bounded_error", "eq2_level_V", "bounded_level_V",
            "eq2_level_error", "bounded_level_error", "off"]
 
@@ -724,26 +873,30 @@ def main(arguments):
         parser.error(f"unknown cell {unknown}")
     try:
         report = Report(options.report, options.limits)
-        corners = corner_table.load(options.limits)
+        try:
+            corners = corner_table.load(options.limits)
+        except (OSError, KeyError, ValueError) as failure:
+            raise StudyError(f"{options.limits}: {failure}") from failure
         keys = {key for stage in stages for key in stage.figures}
-        benches = {FIGURES[key][0].split(".")[0] for key in keys} | {stage.load_bench for stage in stages}
+        benches = {FIGURES[key][0].split(".")[0] for key in keys} | {stage.bench for stage in stages}
         for bench in benches:
             if bench not in report.benches:
                 raise StudyError(f"{options.limits} has no bench {bench}")
-        report.check_inputs(sorted(report.benches[bench] for bench in benches)
-                            + [f"build/gds/{stage.cell}.gds" for stage in stages])
+        decks = sorted(report.benches[bench] for bench in benches)
+        cells = sorted({stage.cell for stage in stages} | {cell for deck in decks for cell in bench_cells(deck)})
+        report.check_inputs(decks + [f"build/gds/{cell}.gds" for cell in cells])
+        for cell in cells:
+            if not (Path(options.netlists) / f"{cell}.spice").exists():
+                raise StudyError(f"{Path(options.netlists) / f'{cell}.spice'} is missing; run make first")
         tasks = []
         for stage in stages:
             netlist = Path(options.netlists) / f"{stage.cell}.spice"
-            if not netlist.exists():
-                raise StudyError(f"{netlist} is missing; run signoff extract first")
-            bench = report.benches[stage.load_bench]
-            load = load_subcircuit(bench, stage.load_extra)
+            bench = report.benches[stage.bench]
+            load = stated_load(bench, netlist, stage, FIGURES[stage.figures[0]][1])
             for corner in corners:
-                for temp in corner.temps:
-                    measured = {key: report.value(FIGURES[key][0], FIGURES[key][1], corner.name, temp)
-                                for key in stage.figures}
-                    tasks.append((stage, corner, temp, measured, load, bench))
+                measured = {key: report.value(FIGURES[key][0], FIGURES[key][1], corner.name)
+                            for key in stage.figures}
+                tasks.append((stage, corner, measured, load, bench))
     except StudyError as failure:
         print(f"cs_sizing: {failure}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-# Limits for the C_S sizing study's tests: two corners, two benches and the rows that read them
+# Limits for the C_S sizing study's tests: four corners, two benches and the rows that read them
 
 kind = "cells"
 kit = "ihp-sg13g2"
@@ -8,14 +8,28 @@ name = "typ_1p20V_25C"
 process = "tt"
 vdd = 1.20
 temp = 25
-params = {tclk = 2e-9}
+params = {tclk = 2e-9, nlow = 0.40}
 
 [[corner]]
 name = "slow_1p08V_125C"
 process = "ss"
 vdd = 1.08
 temp = 125
-params = {tclk = 4e-9}
+params = {tclk = 2e-9, nlow = 0.30}
+
+[[corner]]
+name = "slow_1p08V_m40C"
+process = "ss"
+vdd = 1.08
+temp = -40
+params = {tclk = 2e-9, nlow = 0.30}
+
+[[corner]]
+name = "fast_1p32V_m40C"
+process = "ff"
+vdd = 1.32
+temp = -40
+params = {tclk = 2e-9, nlow = 0.40}
 
 [[bench]]
 name = "swing"
@@ -29,15 +43,15 @@ deck = "benches/nora.sp"
 name = "n_low_inv_q"
 figure = "swing.inv_q_low"
 max = 0.40
-corners = ["typ_1p20V_25C"]
+corners = ["typ_1p20V_25C", "fast_1p32V_m40C"]
 at = {cextra = [0, 6e-15]}
 
 [[spec]]
 name = "n_low_slow_inv_q"
 figure = "swing.inv_q_low"
 max = 0.30
-corners = ["slow_1p08V_125C"]
-at = {temp = [-40, 125], cextra = [0, 6e-15]}
+corners = ["slow_1p08V_125C", "slow_1p08V_m40C"]
+at = {cextra = [0, 6e-15]}
 
 [[spec]]
 name = "n_low_slow_inv_q_mismatch"
@@ -45,7 +59,7 @@ figure = "swing.inv_q_low"
 max = 0.30
 samples = 30
 corners = ["slow_1p08V_125C"]
-at = {temp = 125, cextra = 0}
+at = {cextra = 0}
 
 [[spec]]
 name = "p_diff_typ"
