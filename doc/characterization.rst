@@ -2,15 +2,13 @@ Characterisation
 ================
 
 ``python -m keldyn.characterize`` turns the netlists that ``signoff extract`` writes into two Liberty
-files per corner: ``keldyn_CORNER.lib`` holds the N-type cells and ``keldyn_p_CORNER.lib`` (library
-``keldyn_p_CORNER``) the P-type cells. ``make`` runs it into ``build/lib/`` and ``make update``
-copies the result to ``lib/``. Every run is an ngspice deck with one thread in a run folder of its
-own worker, and the worker count is ``--workers`` (``make WORKERS=N``), by default the machine's
-cores. The cells it knows are kd_dyn_inv_1, kd_dyn_buf_1 and kd_dyn_mux2_1 (N) and kd_dyp_inv_1 and
-kd_dyp_mux2_1 (P). ``make`` characterises all but the two multiplexers. With setup and hold on
-their three input pairs the five cells take 1912 runs, about 100 CPU minutes on the extracted
-netlists, which does not fit CI's 60 minutes on two cores, and the setup search of S on the
-extracted kd_dyp_mux2_1 found no working offset within its 500 ps window.
+files per corner: ``keldyn_CORNER.lib`` holds the N-type cells (kd_dyn_inv_1, kd_dyn_buf_1 and
+kd_dyn_mux2_1) and ``keldyn_p_CORNER.lib`` (library ``keldyn_p_CORNER``) the P-type cells
+(kd_dyp_inv_1 and kd_dyp_mux2_1). ``make`` runs it into ``build/lib/`` and ``make update`` copies the
+result to ``lib/``. Every run is an ngspice deck with one thread in a run folder of its own worker,
+and the worker count is ``--workers`` (``make WORKERS=N``), by default the machine's cores. At the
+end the characteriser prints the runs, transients and ngspice processor seconds of each cell and
+corner, and writes them to ``build/characterize/seconds.csv``.
 
 Corners and grid
 ----------------
@@ -21,7 +19,7 @@ Corners and grid
    * - Corner
      - Models
      - VDD
-     - Temperatures simulated
+     - Temperature
    * - typ_1p20V_25C
      - tt
      - 1.20 V
@@ -29,11 +27,20 @@ Corners and grid
    * - slow_1p08V_125C
      - ss
      - 1.08 V
-     - 125 °C and −40 °C, the worse of the two in every table
+     - 125 °C
+   * - slow_1p08V_m40C
+     - ss
+     - 1.08 V
+     - −40 °C
    * - fast_1p32V_m40C
      - ff
      - 1.32 V
      - −40 °C
+
+The kit has no slow corner at −40 °C. It is a corner of its own here because the N evaluation is up
+to 27 % slower there than at 125 °C, so a slow table that held one temperature would be optimistic
+at the other. Each corner's tables hold its own temperature only, which is the temperature at which
+signoff simulates them again.
 
 Both libraries use the same five input edges, 25, 75, 175, 375 and 750 ps from 0 V to VDD, and
 each gives them as slews at its own thresholds: 0.01, 0.03, 0.07, 0.15 and 0.3 ns in the N library
@@ -42,8 +49,11 @@ and 20 fF on each output. The P tables have 1, 2, 3, 5 and 8 fF, because a P out
 corner and −40 °C, with a 0.40 V N low level ahead of it, rises only 0.19 V with 8 fF and 0.07 V
 with 20 fF (a probe on the extracted cell, not kept), below the 0.25 V of its levels. Every input
 has a max_transition of the largest slew, and every output a min_capacitance of the lightest load.
-The load goes on Q and Q_N together. One deck covers one arc, corner, temperature and edge, and
-runs all five loads in turn.
+The load goes on Q and Q_N together. One deck covers one arc, corner and edge, and runs all five
+loads in turn. The longest time step is 25 ps in an N run and 40 ps in a P run, and the error
+control sets the step near the edges. Against a tenth of the edge (at most 5 ps) and 10 ps, no
+delay, slew or charge moved by more than 0.8 % in probes at typical, and a charge tolerance
+(chgtol) of 1e-16 C against 1e-17 C moved none by more than 1 %.
 
 Thresholds
 ----------
@@ -145,8 +155,15 @@ two. A side pair at rest is faster: on a stand-in of kd_dyp_mux2_1 made from its
 early run with a straight input edge took 94 ps from A_N to Q with B at rest and 178 ps with B
 fallen (typical, 1 fF, 75 ps edge), because the fallen pair's inner node shares the charge of C_S.
 
-Each run has two cycles: the data pin falls in the first evaluation and stays low through the
-second, which CLK starts. The pre-discharge table is the worse of the two cycles.
+Each data run has one cycle: the data pin falls in the evaluation, and CLK pre-discharges. 0.3 ns
+before CLK falls, switches part the P pins from the driver and hold them at the configured N levels
+(``nlow`` and VDD − 0.05 V), as signoff drives them. A clock run, a second deck without the driver,
+then starts from the DC point of precharge with the pins at those levels, and CLK rises and falls
+once; it gives the CLK rising
+arc and a second pre-discharge, and the pre-discharge tables take the worse of the two runs. The
+clock run starts from DC because the node between M2 and the input pair floats in precharge and
+keeps the charge of the evaluation before it: at typical, 75 ps CLK edge and 1 fF, kd_dyp_inv_1's
+CLK rising arc is 80.7 ps from DC and 69.0 ps after an evaluation.
 
 P data inputs are driven by an N inverter
 -----------------------------------------
@@ -161,13 +178,26 @@ therefore characterised with kd_dyn_inv_1 as the driver, as finding C7 of the de
 
 In each run the N inverter's Q drives the falling pin and its Q_N the other pin of the pair. The
 driver's CLK rises, with the table's edge, 0.5 ns after the P stage's CLK has risen, and a capacitor
-on each N output sets the slew: nine halvings of 0.01 to 40 fF, in the same ngspice run, find the
-load at which the N output falls from 85 % to 45 % of VDD in the table's slew at the N thresholds
-(0.01 to 0.3 ns). The arc runs from the N output's 50 % point to the P output's 6 % point. The
-largest slews need N loads beyond max_capacitance, where the N low level passes its limit, and the
-smallest is out of reach at slow: with no extra load the N inverter falls in 0.014 ns at both
-temperatures, and that run stands for the 0.01 ns point. At 0.3 ns the N output ends at 0.47 V at
-typical, 0.39 V and 0.37 V at slow and 0.54 V at fast.
+on each N output sets the slew. The arc runs from the N output's 50 % point to the P output's 6 %
+point.
+
+The load is found once for each driven pin, corner and edge, in a run of its own that comes before
+the arc runs, with the P outputs at 1 fF and the other pair in the first side state of the term;
+the arc runs of both side states then use it. The run first finds, in nine halvings of 0.01 to
+40 fF in log space, the largest extra load at which the driver's output is still at the corner's N
+low limit half the rated period after its CLK edge, as a driver within its max_capacitance is.
+A slew that this load reaches comes from a smaller load alone. For each edge the run brackets the
+load between two first guesses (2 and 12 fF for the first edge, and the load of the edge before and
+four times it for the others), widens the bracket where both guesses lie on one side, and then takes
+bisection and false position steps in log space in turn, at most eight, until the N output falls
+from 85 % to 45 % of VDD within 2 % of the table's slew at the N thresholds (0.01 to 0.3 ns). A
+slower edge keeps the load at its limit and comes from a wire resistance between the driver and
+the P pins, found in the same way between 1 Ω and 1 MΩ. The characteriser stops if the slew found
+is more than 4 % off. The smallest slew is out of reach at both slow corners: with no extra load
+the N inverter falls in 0.014 ns, and that run stands for the 0.01 ns point. At typical the two
+largest slews come from a wire (37 kΩ and 94 kΩ behind 16.15 fF for kd_dyp_inv_1), and at slow
+and −40 °C the P multiplexer then takes 1.46 to 1.71 ns from the 0.3 ns edge, so the first
+evaluation of a P data run lasts 3 ns at the slow corners and 2 ns elsewhere.
 
 Timing across the two libraries
 -------------------------------
@@ -240,7 +270,9 @@ Every CMOS pair (A of the N inverter and buffer, A, B and S of the N multiplexer
 multiplexer) has ``setup_rising`` and ``hold_falling`` tables, 3 by 5 over CLK edge (the first,
 middle and last) and the five data edges of the delay tables. The other pairs hold the values that
 give the checked pair control of the outputs: S = 0 for A, S = 1 for B, and A = 0 with B = 1 for S.
-The P multiplexer's data pairs fall from the N high to the N low level on the rising CLK edge.
+The P multiplexer's data pairs fall from the N high level to the corner's N low limit (0.30 V at
+both slow corners, 0.40 V at typical and fast) on the rising CLK edge. CLK is high for half the
+rated period between its 50 % points.
 
 A trial of an N cell counts as correct when the output that must stay high never sags more than
 50 mV below VDD from the rising CLK edge until CLK has fallen to 10 % of VDD, and the output that
@@ -248,121 +280,424 @@ evaluates is at or below the corner's low limit when CLK falls through 50 %. A t
 counts as correct when the output that must stay low never rises above 0.05 V in the same window,
 and the output that evaluates is at or above 0.25 V when CLK falls through 50 %, the P levels of
 ``signoff/keldyn.toml``. Both outputs carry 1 fF, the lightest load of the tables, where a held
-output moves most, and the evaluation lasts half the corner's rated period.
+output moves most.
+
+A setup trial must also keep the supply charge of each period. The run integrates the cell's supply
+current on a capacitor, and takes the charge from the rising CLK edge's 50 % point, where the benches
+start a period, until 0.3 ns after CLK has fallen, when the precharge has restored what the
+evaluation took. A trial counts as correct only where that charge lies within 0.025 fC of the
+charge with the pair's edge at the window's working end (0.5 ns before CLK), taken once for each CLK
+edge. The reason is that the charge an input edge couples into the cell through the gate
+capacitance of its devices flows back to VDD while the precharge devices are on, but to C_S and VSS
+once evaluation has begun, and a late edge moves charge across the period boundary: out of the
+period before the CLK edge and into the one it starts. 0.025 fC is a quarter of the spread limit,
+so that the shifts of those two periods and a nominal spread of up to 0.05 fC stay within 0.1 fC.
+The setup is therefore the later of the edge at which the outputs are still correct and the edge at
+which the charge is still within its limit (design review, finding M2). At typical a select edge of
+the N multiplexer that meets the slowest CLK edge lowers the charge of a whole trial by up to
+0.38 fC with both outputs correct, and the charge of an edge at the working end changed by less
+than 0.01 fC over the five data edges.
 
 Setup is the least time from the pair's 50 % point to the rising CLK edge's, and hold the least time
-from the falling CLK edge's 50 % point to the pair's. Each is found by bisection in one ngspice run:
-both ends of the window are tried first, and a run that works at the failing end or fails at the
-working end stops the characterisation. The inverter and buffer search setup from −0.3 to 0.5 ns.
+from the falling CLK edge's 50 % point to the pair's. The 30 points of a pair's two tables (the
+pair rising and falling) are searched in one ngspice run, each bracket started from neighbouring
+points:
+
+* The falling edge's table comes second, and each of its points starts from the rising edge's value
+  at the same point with a bracket of ±6 ps. The rules below are those of the rising edge's table.
+* The first point of the first and of the third row searches the whole window. Both of its ends
+  are tried first, and a run that works at the failing end or fails at the working end stops the
+  characterisation, naming the cell, pin, check and corner.
+* Along the first row a point takes its neighbour, or extrapolates from the two before it by edge
+  time, with a bracket of ±8 ps plus half the edge difference, or ±8 ps plus a tenth of the step
+  it predicts. The second row starts from the first row's point with a bracket of ±83 ps.
+* Every other point takes its row neighbour plus the change that the row above showed between the
+  same two columns, with a bracket of ±12 ps.
+* A bracket whose trials all failed or all worked is left in steps of 8, 16, 32 ps and so on,
+  towards the window's end, until the verdict changes; past the window's end the run stops as
+  above.
+* Each bracket is halved until it is 5 ps wide or less, and 5 ps is added to the last working
+  offset, so that every table value is late by 0 to 10 ps.
+* A setup must also work 100 ps above the edge found, because a late edge can move the supply charge
+  in a band of offsets above a working one. Where it fails there, the search goes on above it.
+
+An island of failing offsets that lies more than 100 ps above the edge found, above a working
+offset at 100 ps, would still be missed. The inverter and buffer search setup from −0.3 to 0.5 ns.
 A multiplexer first moves the inner node of the selected pair, and a P stage evaluates slowly, so
 their inputs may move well into evaluation, and their setup window starts at minus half the period.
-Hold is searched from −0.5 to 0.3 ns. The halvings leave a step of 1.6 ps or less, and 2 ps is added
-to the last working offset. The complement's rising constraint is the true pin's falling one, since
-the pair switches together.
+Hold is searched from −0.5 to 0.3 ns. Trials use reltol 1e-4, with a longest step of 20 ps in a
+setup trial and 50 ps in a hold trial, which judges levels only; the longer step moved the held
+level by 1.5 mV near its limit, where reltol 1e-3 moved it by 9 mV (typical, in
+``data_check.sp``). The complement's rising constraint is the true pin's falling one,
+since the pair switches together.
 
 Load limit
 ----------
 
-``max_capacitance`` on the N outputs is the largest load at which both low levels still meet the
-corner's limit, with the swing bench's clock and data and its stated load (one gate of the P-type
-input pair and 2 fF for 10 µm of Metal2) plus an extra capacitor found by bisection. The figure in
-Liberty is the whole load at that point as charge over swing, and ``lib/keldyn_loads.csv`` gives the
-extra capacitance behind it. The P outputs carry the heaviest load of their tables, 8 fF, as
-max_capacitance, until a P load limit is defined (``todo:spec:max_capacitance``).
+``max_capacitance`` on the N outputs is the whole load at which the nominal low level meets the
+corner's limit (0.30 V at both slow corners, 0.40 V at typical and fast), less a margin for
+mismatch. The load is the one that the swing and nmux benches state: the A/A_N pair of the P cell
+that the outputs drive, as drawn and extracted, 2 fF for 10 µm of Metal2 on each output, and an
+extra capacitor. kd_dyn_inv_1 and kd_dyn_buf_1 drive a kd_dyp_inv_1, and kd_dyn_mux2_1 drives a
+kd_dyp_mux2_1 that selects A with its B pair held high. The P cell runs on the same clock from a
+supply of its own, and its outputs carry one stand-in P input gate and 2 fF, as in the nora bench.
+
+The characteriser (``keldyn/characterize/maxcap.py``) finds the edge by bisecting the extra
+capacitor between 0.1 and 30 fF in nine steps, so the working point lies at most 0.06 fF short of
+the true edge. Both outputs must reach the limit, with the swing bench's clock and data. The edge is
+the whole load at the working point as charge over swing, taken from the current into Q while it
+falls. The margin is 3σ divided by the slope, where σ is the spread of the low level over 30
+mismatch samples at the edge and the slope is the rise of the nominal low level per fF of whole load
+between two runs 1 fF of extra load either side of it. Q and Q_N each have a margin, and the larger
+one applies to both pins. ``lib/keldyn_loads.csv`` gives the edge, the margin and the extra load
+behind each figure.
+
+Mismatch study
+~~~~~~~~~~~~~~
+
+σ and the slope come from one committed study, ``keldyn/studies/low_mismatch.py``, whose result is
+``lib/keldyn_low_mismatch.csv``. The characteriser reads that file and stops when an entry is
+missing or garbled, holds fewer than 30 samples, or gives a σ or slope that is not positive. Rerun
+the study with ``make low_mismatch`` whenever the extracted netlists change, and commit its file
+with the Liberty. It takes about 5 minutes on 3 workers: 32 ngspice runs for each cell and corner, and
+31 in ``signoff sim`` for the check.
+
+Mismatch is drawn by ngspice from the kit's own sections of ``cornerMOSlv.lib``
+(``mos_tt_mismatch``, ``mos_ss_mismatch`` and ``mos_ff_mismatch``). Each adds Pelgrom-scaled
+threshold and mobility offsets and width and length offsets to every sg13_lv device on top of its
+process corner, so the study covers all four corners. Every sample is one ngspice run with
+``.option seed=N``, N from 1 to 30, the way signoff draws its own samples. All devices vary,
+those of the P load cell included.
+
+The study checks its method at one point. σ of kd_dyn_inv_1's Q at slow_1p08V_125C is compared
+with 30 samples that ``signoff sim`` draws on the swing bench at the same extra load (9.15176 fF).
+The study gave 0.891 mV and signoff 0.850 mV, with nominal levels of 0.29938 V and 0.29937 V. The
+study fails when the two σ differ by more than a factor of 1.4 or the two levels by more than 1 mV.
+Two independent sets of 30 samples differ in σ by about 19 % by chance, so a factor of 2 stands
+out.
+
+The figures below were made by ``make low_mismatch`` on the extracted netlists and agree to the
+digits shown with ``maxcap.search`` run for the three cells at every corner. σ and the slope are
+those of the output that sets the margin (Q unless marked).
+
+.. list-table:: typ_1p20V_25C (limit 0.40 V)
+   :header-rows: 1
+
+   * - Cell
+     - Edge load
+     - σ
+     - Slope
+     - Margin
+     - max_capacitance
+   * - kd_dyn_inv_1
+     - 18.946 fF
+     - 0.876 mV
+     - 11.02 mV/fF
+     - 0.239 fF
+     - 18.708 fF
+   * - kd_dyn_buf_1
+     - 18.946 fF
+     - 0.876 mV
+     - 11.04 mV/fF
+     - 0.238 fF
+     - 18.708 fF
+   * - kd_dyn_mux2_1
+     - 24.218 fF
+     - 0.473 mV
+     - 7.05 mV/fF
+     - 0.201 fF
+     - 24.017 fF
+
+.. list-table:: slow_1p08V_125C (limit 0.30 V)
+   :header-rows: 1
+
+   * - Cell
+     - Edge load
+     - σ
+     - Slope
+     - Margin
+     - max_capacitance
+   * - kd_dyn_inv_1
+     - 12.630 fF
+     - 0.891 mV
+     - 12.17 mV/fF
+     - 0.220 fF
+     - 12.411 fF
+   * - kd_dyn_buf_1
+     - 12.631 fF
+     - 0.891 mV
+     - 12.17 mV/fF
+     - 0.220 fF
+     - 12.411 fF
+   * - kd_dyn_mux2_1
+     - 13.805 fF
+     - 0.648 mV
+     - 7.63 mV/fF
+     - 0.255 fF
+     - 13.551 fF
+
+.. list-table:: slow_1p08V_m40C (limit 0.30 V)
+   :header-rows: 1
+
+   * - Cell
+     - Edge load
+     - σ
+     - Slope
+     - Margin
+     - max_capacitance
+   * - kd_dyn_inv_1
+     - 13.678 fF
+     - 0.957 mV
+     - 11.79 mV/fF
+     - 0.244 fF
+     - 13.435 fF
+   * - kd_dyn_buf_1
+     - 13.677 fF
+     - 0.957 mV
+     - 11.79 mV/fF
+     - 0.243 fF
+     - 13.434 fF
+   * - kd_dyn_mux2_1
+     - 15.505 fF
+     - 2.140 mV (Q_N)
+     - 10.16 mV/fF
+     - 0.632 fF
+     - 14.874 fF
+
+.. list-table:: fast_1p32V_m40C (limit 0.40 V)
+   :header-rows: 1
+
+   * - Cell
+     - Edge load
+     - σ
+     - Slope
+     - Margin
+     - max_capacitance
+   * - kd_dyn_inv_1
+     - 16.221 fF
+     - 0.900 mV
+     - 12.79 mV/fF
+     - 0.211 fF
+     - 16.010 fF
+   * - kd_dyn_buf_1
+     - 16.221 fF
+     - 0.900 mV
+     - 12.79 mV/fF
+     - 0.211 fF
+     - 16.010 fF
+   * - kd_dyn_mux2_1
+     - 20.099 fF
+     - 0.534 mV
+     - 7.79 mV/fF
+     - 0.205 fF
+     - 19.893 fF
+
+Note that kd_dyn_mux2_1 at slow and −40 °C has two to four times the σ of the other corners. Its
+outputs are still falling when they are sampled 10 ps before CLK falls, so the level follows the
+drive of the series pull-down devices and their mismatch, and the slope is steeper too (10.2 mV/fF
+against 7.6 mV/fF at 125 °C). Each sample's levels are in ``build/study/low_mismatch/samples.csv``
+after a run.
+
+The rows ``n_low_slow_inv_q_mismatch_at_max_load`` and ``..._cold`` run the swing bench with 30
+samples at the extra load that puts kd_dyn_inv_1 at its max_capacitance (8.933 fF at 125 °C and
+10.077 fF at −40 °C). In ``signoff sim signoff/keldyn.toml swing --samples 30`` at those loads the
+highest sample was 0.2983 V at 125 °C and 0.2986 V at −40 °C.
+
+The P outputs carry the heaviest load of their tables, 8 fF, as max_capacitance, until a P load
+limit is defined (``todo:spec:max_capacitance``).
 
 Results
 -------
 
-Figures of kd_dyn_inv_1 from the committed Liberty in ``lib/``. kd_dyn_buf_1 is the same layout with
-its inputs swapped, and its delay and slew tables equal those of kd_dyn_inv_1 output for output.
-Delays are at a CLK slew of 0.03 ns and 6 fF on each output.
+Figures from the Liberty in ``lib/``, written by ``make liberty`` on two pinned cores (the run of
+the table under "Run count and time"). kd_dyn_buf_1 is the same layout with its inputs swapped, and
+its delay and slew tables equal those of kd_dyn_inv_1 output for output. N delays are at a CLK slew
+of 0.03 ns and 6 fF on each output.
 
-.. list-table::
+.. list-table:: kd_dyn_inv_1
    :header-rows: 1
 
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
+     - slow_1p08V_m40C
      - fast_1p32V_m40C
    * - CLK rising to Q falling (evaluation)
      - 54.1 ps
+     - 81.5 ps
      - 87.8 ps
      - 38.9 ps
    * - CLK falling to Q rising (precharge)
      - 105.5 ps
-     - 156.1 ps
+     - 156.0 ps
+     - 155.9 ps
      - 72.5 ps
    * - Setup of A, over the table
-     - 44 to 416 ps
-     - 55 to 425 ps
-     - 36 to 399 ps
+     - 61 to 420 ps
+     - 83 to 428 ps
+     - 77 to 481 ps
+     - 42 to 402 ps
    * - Hold of A, over the table
-     - −18 to 252 ps
-     - −60 to 274 ps
-     - 7 to 221 ps
+     - −12 to 253 ps
+     - −59 to 268 ps
+     - −132 to 277 ps
+     - 7 to 222 ps
    * - max_capacitance of Q and Q_N
-     - 18.90 fF
-     - 12.52 fF
-     - 16.17 fF
+     - 18.71 fF
+     - 12.41 fF
+     - 13.43 fF
+     - 16.01 fF
    * - Capacitance of CLK and of A
-     - 7.81 fF, 1.26 fF
-     - 7.51 fF, 1.26 fF
+     - 7.80 fF, 1.26 fF
+     - 7.50 fF, 1.25 fF
+     - 7.48 fF, 1.26 fF
      - 8.13 fF, 1.28 fF
    * - Leakage in precharge and in evaluation
      - 468 pW, 59 pW
      - 556 pW, 481 pW
+     - 57 pW, 0.081 pW
      - 1248 pW, 35 pW
 
-The longest setups and holds belong to the slowest data edge (0.3 ns) against the fastest CLK edge,
-where A is still moving for most of its 0.75 ns ramp.
-
-Figures of kd_dyp_inv_1 from the committed P Liberty, at the second edge (0.006 ns at the P
-thresholds, a 75 ps edge) and 3 fF on each output:
-
-.. list-table::
+.. list-table:: kd_dyn_mux2_1
    :header-rows: 1
 
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - CLK rising to Q falling, slower side state
+     - 125.8 ps
+     - 210.5 ps
+     - 237.2 ps
+     - 85.0 ps
+   * - CLK falling to Q rising
+     - 74.9 ps
+     - 107.9 ps
+     - 113.2 ps
+     - 52.8 ps
+   * - Setup of A, over the table
+     - 54 to 371 ps
+     - 71 to 396 ps
+     - 66 to 457 ps
+     - −3 to 352 ps
+   * - Setup of S, over the table
+     - 77 to 362 ps
+     - −134 to 348 ps
+     - −366 to 360 ps
+     - 92 to 418 ps
+   * - Hold of A and of S, over the tables
+     - −196 to 77 ps, −39 to 158 ps
+     - −258 to 86 ps, −82 to 202 ps
+     - −315 to 96 ps, −146 to 227 ps
+     - −147 to 52 ps, −32 to 108 ps
+   * - max_capacitance of Q and Q_N
+     - 24.02 fF
+     - 13.55 fF
+     - 14.87 fF
+     - 19.89 fF
+   * - Capacitance of CLK, A and S
+     - 11.63, 1.25, 3.89 fF
+     - 11.24, 1.24, 3.87 fF
+     - 11.20, 1.25, 3.88 fF
+     - 12.04, 1.27, 3.92 fF
+
+A negative setup lets the input move after CLK has risen, and a negative hold before CLK falls.
+The CLK rising arcs of the P cells are taken from the DC point of precharge, which is slower than
+after an evaluation (design review, finding K5): kd_dyp_mux2_1 takes 594 ps at slow and −40 °C.
+The multiplexer's select may move well after CLK rises because its select devices sit next to the
+outputs and the data devices next to the tail.
+
+Figures of the P cells, at the second edge (0.006 ns at the P thresholds, a 75 ps edge) and 3 fF on
+each output:
+
+.. list-table:: kd_dyp_inv_1
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
      - fast_1p32V_m40C
    * - A falling to Q rising
      - 40.9 ps
-     - 70.5 ps
-     - 26.5 ps
+     - 57.2 ps
+     - 70.3 ps
+     - 26.4 ps
    * - CLK rising to Q rising, A low already
-     - 68.9 ps
-     - 101.6 ps
-     - 48.9 ps
+     - 95.2 ps
+     - 133.3 ps
+     - 186.0 ps
+     - 56.8 ps
    * - CLK falling to Q falling
-     - 121.5 ps
-     - 188.5 ps
-     - 86.3 ps
+     - 118.2 ps
+     - 184.0 ps
+     - 174.3 ps
+     - 85.2 ps
    * - Fall and rise capacitance of A
      - 1.66 fF, 1.28 fF
-     - 1.54 fF, 1.25 fF
+     - 1.61 fF, 1.25 fF
+     - 1.50 fF, 1.26 fF
      - 1.79 fF, 1.33 fF
-   * - Capacitance of CLK
-     - 4.79 fF
-     - 4.64 fF
-     - 4.95 fF
    * - Leakage in pre-discharge and in evaluation
      - 875 pW, 71 pW
      - 788 pW, 516 pW
+     - 68 pW, 0.48 pW
      - 3364 pW, 57 pW
 
-The fall capacitance of A is 1.42 fF at slow and −40 °C; the table holds the 125 °C value.
+.. list-table:: kd_dyp_mux2_1
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - A_N falling to Q rising
+     - 113.9 ps
+     - 173.2 ps
+     - 251.7 ps
+     - 73.5 ps
+   * - CLK rising to Q rising, A_N low already
+     - 235.5 ps
+     - 338.2 ps
+     - 593.6 ps
+     - 123.7 ps
+   * - CLK falling to Q falling
+     - 165.3 ps
+     - 257.3 ps
+     - 253.7 ps
+     - 113.3 ps
+   * - Setup of S, over the table
+     - −385 to 2 ps
+     - −433 to −169 ps
+     - −137 to 256 ps
+     - −240 to 161 ps
+   * - Hold of S, over the table
+     - −111 to 199 ps
+     - −161 to 264 ps
+     - −225 to 236 ps
+     - −45 to 155 ps
+   * - Fall and rise capacitance of A
+     - 1.99 fF, 1.46 fF
+     - 1.89 fF, 1.42 fF
+     - 1.81 fF, 1.45 fF
+     - 2.04 fF, 1.54 fF
+
+At slow and −40 °C the P multiplexer rises from the slowest N input edge in 1.46 to 1.71 ns, past
+half the rated period; that point comes from an N driver at its load limit and a wire resistance
+(see "P data inputs are driven by an N inverter").
 
 What is checked where
 ---------------------
 
 ``signoff run`` re-simulates delays, slews, capacitance, energy and precharge leakage at sampled grid
-points and judges them within 5 % (timing) or a factor of 1.35. It does not simulate the setup and
-hold of a precharged cell, the evaluation-state leakage, or max_capacitance, and it runs the slow
-corner at 125 °C only. It drives a P data input with a straight ramp between its levels (0.40 V and
-VDD − 0.05 V) and takes the input thresholds as shares of those levels, so it starts the P data arcs
-at 0.775 V at typical on a slower edge than an N output's, and cannot judge them (``signoff/pending``
-names the items). The project's own tests cover those:
+points, each corner at its own temperature, and judges them within 5 % (timing) or a factor of
+1.35. It does not simulate the setup and hold of a precharged cell, the evaluation-state leakage,
+or max_capacitance. It drives a P data input with a straight ramp between its levels (``nlow`` and
+VDD − 0.05 V) and takes the input thresholds as shares of those levels, so it starts the P data
+arcs on a slower edge than an N output's, and cannot judge them (``signoff/pending`` names the
+items). The project's own tests cover those:
 
 .. list-table::
    :header-rows: 1
@@ -373,13 +708,18 @@ names the items). The project's own tests cover those:
      - ``clk_to_q.sp``, written apart from the characteriser, against cell_rise and cell_fall at
        one typical entry, within 5 %
    * - Slow tables
-     - the same deck at 125 °C and −40 °C against one slow entry, which must be the slower of the two
+     - the same deck against one cell_fall and one fall_transition entry of each slow corner at its
+       own temperature, within 5 %, and the −40 °C entry more than 5 % slower than the 125 °C one
    * - Setup and hold
      - ``data_check.sp`` at the stated value (correct) and 30 % short of it (wrong), for one setup
        and one hold entry at typical
+   * - Setup on the charge
+     - the nmux bench with each pair at its setup of the corner's Liberty (rows
+       ``n_mux_charge_spread_setup_*`` and ``n_mux_correct_setup_*``)
    * - max_capacitance
-     - the swing bench at slow at the extra load of ``lib/keldyn_loads.csv`` (within 0.30 V) and
-       0.3 fF beyond it (past 0.30 V)
+     - the swing bench at both slow corners at the extra load of ``lib/keldyn_loads.csv`` (within
+       0.30 V) and 0.3 fF beyond it (past 0.30 V), and the Liberty's figure against the edge less
+       the margin
    * - P data arc and pre-discharge
      - ``p_data_to_q.sp``, kd_dyp_inv_1 driven by kd_dyn_inv_1, against cell_rise from A (read at
        the N output's slew) and cell_fall from CLK at 3 fF, within 5 %
@@ -389,9 +729,9 @@ names the items). The project's own tests cover those:
 Run count and time
 ------------------
 
-Each run is one ngspice deck. A setup or hold run tries both ends of its window and then halves
-it, 11 to 13 transients. An N arc run has a transient for each load; a P arc run first searches the
-driver's load in nine short transients.
+Each run is one ngspice deck. A setup or hold run searches both tables of one pair and check. An N
+arc run has a transient for each load. A driver run finds the load limit and then the driver's
+load or wire for each of the five edges, and the P arc runs of that pin and edge take them.
 
 .. list-table::
    :header-rows: 1
@@ -400,53 +740,104 @@ driver's load in nine short transients.
      - Capacitance and leakage
      - Load limit
      - Setup and hold
+     - Driver
      - Arcs
-     - Runs at each corner and temperature
+     - Runs at each corner
    * - kd_dyn_inv_1, kd_dyn_buf_1
      - 1
      - 1
-     - 60
+     - 2
+     - none
      - 10
-     - 72 each
+     - 14 each
    * - kd_dyn_mux2_1
      - 1
      - 1
-     - 180
+     - 6
+     - none
      - 40
-     - 222
+     - 48
    * - kd_dyp_inv_1
      - 1
      - none
      - none
+     - 2
      - 10
-     - 11
+     - 13
    * - kd_dyp_mux2_1
      - 1
      - none
-     - 60
+     - 2
+     - 4
      - 40
-     - 101
+     - 47
 
-The slow corner runs twice, so every figure counts four times.
+``time taskset -c 0,1 make liberty WORKERS=2`` took 16 minutes 34 seconds for the five cells at
+the four corners, 544 runs and 1969 seconds of ngspice processor time (32 minutes 16 seconds of
+user time in all, with Python's), against the 15 minutes of the budget. An earlier form of the
+same flow, before the P clock runs and the charge window of the setup search, took 12 minutes
+35 seconds on the same cores with 1497 seconds of ngspice time; the unchanged N arcs took up to
+1.5 times as long in the later run for the same transients, so part of the difference is the
+machine. The characteriser wrote the figures below to ``build/characterize/seconds.csv``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cells
-     - Runs
-     - Time on 3 workers
-     - Processor time
-   * - kd_dyn_inv_1, kd_dyn_buf_1, kd_dyp_inv_1 (``make WORKERS=3``)
-     - 620
-     - 561 s
-     - 27 min
-   * - all five, the multiplexers on stand-ins made from their schematics without parasitics
-     - 1912
-     - 2331 s
-     - 114 min
+   * - Cell
+     - Corner
+     - Transients
+     - Setup and hold
+     - Driver
+     - Arcs
+     - Load limit and pins
+     - ngspice seconds
+   * - kd_dyn_inv_1
+     - typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C, fast_1p32V_m40C
+     - 342, 334, 331, 347
+     - 19.6, 21.5, 20.5, 22.8 s
+     - none
+     - 7.3, 6.1, 5.8, 6.7 s
+     - 2.4, 2.7, 3.1, 2.4 s
+     - 29.3, 30.3, 29.4, 32.0 s
+   * - kd_dyn_buf_1
+     - the same
+     - 344, 339, 345, 355
+     - 20.4, 22.3, 25.0, 24.0 s
+     - none
+     - 7.6, 6.3, 6.2, 5.5 s
+     - 2.1, 2.6, 2.9, 2.7 s
+     - 30.1, 31.2, 34.0, 32.2 s
+   * - kd_dyn_mux2_1
+     - the same
+     - 1125, 1144, 1137, 1124
+     - 119.0, 158.9, 159.0, 150.9 s
+     - none
+     - 45.3, 41.4, 39.2, 44.4 s
+     - 4.8, 5.9, 6.7, 5.0 s
+     - 169.1, 206.3, 205.0, 200.3 s
+   * - kd_dyp_inv_1
+     - the same
+     - 214, 208, 200, 210
+     - none
+     - 12.9, 18.2, 14.2, 15.7 s
+     - 18.1, 18.6, 15.1, 18.8 s
+     - 0.6, 0.7, 0.7, 0.7 s
+     - 31.6, 37.5, 30.0, 35.2 s
+   * - kd_dyp_mux2_1
+     - the same
+     - 906, 888, 847, 897
+     - 36.2, 41.9, 31.8, 42.0 s
+     - 47.0, 51.8, 37.6, 51.0 s
+     - 120.5, 110.2, 115.5, 113.9 s
+     - 1.8, 1.7, 1.5, 1.5 s
+     - 205.5, 205.6, 186.4, 208.3 s
 
-On the two cores of CI the three cells should take about 14 minutes, half their processor time. The five cells need about 57 minutes
-of characterisation alone on two cores, and more with extracted parasitics, which is beyond CI's
-hour with the rest of ``make test``. Setup and hold of the N multiplexer (720 runs) and the P
-multiplexer's arcs (160 runs of two cycles) take most of it, so the count must come down before the
-multiplexers join ``make``.
+That is 394 seconds of processor time, or three and a quarter minutes on two cores, for an average
+cell at four corners. Before these changes the same five cells, with the slow corner at two
+temperatures, took 1912 runs and about 114 processor minutes (schematic stand-ins of the
+multiplexers). The levers, in the order of what they saved: the two tables of a pair searched in
+one run with brackets from neighbouring points and from the other edge's table, a resolution of
+5 ps in place of 1.6 ps, longer steps in the hold trials, longest steps of
+25 ps and 40 ps in the arc runs with a charge tolerance of 1e-16 C, the driver's load found once
+for each pin and edge instead of in every arc run, and the load limit confirmed at the committed
+study's edge by two runs instead of searched. No grid point was dropped.

@@ -45,15 +45,17 @@ Findings
        fast corner and the P stage from ΔV / (VDD − V_NL − \|Vt,p\|). Eq. 2
        is reported beside both as the reference's prediction, and the sizing
        code fails on a zero or negative denominator.
-     - The C_S sizing study (``make study``, doc/cs_sizing.rst) at every
-       corner and slow cold, with ``tests/test_cs_sizing.py``: a hand
-       calculation where V_NL lies above the swing, and a zero and a
-       negative denominator that must fail. Eq. 2 misses the measured swing
-       by 23 % to 49 %. The bounded form gives the N swing within 6 % but
-       the N low level 25 % to 30 % low, because the clock and the tail add
-       charge to C_S, and the P difference within 2 % only at slow and
-       −40 °C, where the pull-up turns off. The swing rows ``n_low_*`` and
-       the nora rows ``p_diff_*`` hold the cells themselves.
+     - The C_S sizing study (``make study``, doc/cs_sizing.rst) at the four
+       corners, with ``tests/test_cs_sizing.py``: a hand calculation where V_NL
+       lies above the swing, and a zero and a negative denominator that must
+       fail. Eq. 2 misses the measured swing by 23 % to 47 %. The bounded form
+       gives the N swing within 5 % to 7 % but the N low level 31 % to 36 %
+       low, because the clock and the tail add charge to C_S, and the P
+       difference within 20 % only at the two slow corners (+19 % at 125 °C
+       and +15 % at −40 °C, where the pull-up has not turned off when CLK
+       falls; +29 % at typical and +46 % at fast, where C_S and Q meet above
+       the turn-off point). The swing rows ``n_low_*`` and the nora
+       rows ``p_diff_*`` hold the cells themselves.
    * - R2
      - The PMOS pre-discharge keeps a data history
      - The PMOS pre-discharge ends in subthreshold (0.43 to 0.47 V after
@@ -703,3 +705,193 @@ and a flip (0.8695 V against the alternating 0.8695 V at slow cold), one P multi
 against the stand-in gate as the N load (0.288 to 0.299 V against 0.294 V), a 50 MHz scan of the
 lane against the bisection, and a check that the 140-cycle sequence holds all 64 ordered (S, A, B)
 pairs.
+
+Third review of the plan
+------------------------
+
+After the multiplexers the architecture changed in eight places: slow and −40 °C became a corner of
+its own (slow_1p08V_m40C), characterisation got a time budget, max_capacitance got a margin for
+mismatch, the stated load of an N output became the real P input, the N outputs were to get a
+keeper, the P stages were to end on shared charge, and the block got the pin-access sweep and the
+routed-load check. The third review read the requirements, the whole architecture and this change,
+and ran short schematic probes in ngspice (decks not kept in the project). The table gives what
+that reading and those probes found. Each fix is now in the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A keeper fixes the reading, not the sag
+     - The held rows read the output 10 ps before CLK falls. In the review's schematic probe at slow
+       and −40 °C with 2 fF of coupling between Q and Q_N, a 0.15 µm cross-coupled keeper brought
+       that reading from −293 mV to 0 mV, while the lowest level over evaluation, which the P input
+       sees, stayed at −246 mV. The keeper also raised the N low level from 0.180 V to 0.195 V and
+       turned a late CMOS input into a clean wrong value instead of the double discharge.
+     - high
+     - Held levels are judged at their lowest over evaluation, and the limit of VDD − 0.05 V stands.
+       No keeper is added. The remedy is sought in the cell's layout and in the routed-load check,
+       which bounds the coupling between Q and Q_N.
+     - The held rows judged at their lowest over evaluation at every corner. Not built yet. They
+       come with the issue "The held N output, and a datasheet for every 0.1 cell", and
+       ``signoff/pending`` holds ``todo:spec:n_held_coupling`` for them.
+   * - T2
+     - The new corner has no kit Liberty
+     - sg13g2_stdcell has no slow Liberty at −40 °C, so the latches and clock buffers of the block
+       cannot be timed at slow_1p08V_m40C.
+     - high
+     - Those kit cells are simulated once at both temperatures, and their slow tables are derated by
+       that ratio at −40 °C. The ratio is committed as a study, and the timing report states the
+       derate.
+     - The block's timing at all four corners, naming the derate and its study. Not built yet
+       (``todo:study:kit_cold_derate``).
+   * - T3
+     - The characterisation budget could not hold
+     - The characterisation before the change ran 1912 runs for the five cells, 478 at each of the
+       three corners and at slow and −40 °C, and took about 114 CPU minutes, 57 minutes on two
+       cores, according to the review. Adding 30 mismatch samples for each N load limit would cost
+       about 350 more runs.
+     - high
+     - One budget for all committed row cells, about three minutes a cell at four corners. All grid
+       points of a setup or hold table are searched in one ngspice run, each bracket started from
+       its neighbouring points. The P driver's load is found once per driven pin and edge and
+       shared by the side states. Longest time steps of 25 ps (N arcs) and 40 ps (P arcs) are left
+       to the error control, with a charge tolerance of 1e-16 C. The mismatch margin of
+       max_capacitance is a derate from one committed study.
+     - ``make liberty`` timed on two pinned cores (``taskset -c 0,1``), with runs and CPU seconds
+       per cell and corner on the Characterisation page, section "Run count and time":
+       16 minutes 34 seconds for the five cells at four corners, 544 runs and 1969 seconds of
+       ngspice processor time, past the 15 minutes of the budget (an earlier form took 12 minutes
+       35 seconds); listed in ``signoff/pending``.
+   * - T4
+     - The platform's tracks leave some pins with no Metal2 track
+     - The 0.16 µm pins contain no 0.42 µm Metal2 track at some of the seven site offsets. In the
+       LEF of kd_dyn_inv_1 at offset 0 these are A_N (x 0.88 to 1.04 µm) and CLK (x 4.72 to
+       4.88 µm). The sweep also left out the y phase of the rows, and the macro.
+     - high
+     - A pin passes on Metal1 or Metal2. The sweep covers every site offset and row within one
+       period of the platform's track grid, in both flips, and the macro gets the same sweep in 0.3.
+     - The pin-access sweep of the issue "The routed block: every row cell placed and routed in
+       OpenROAD beside sg13g2_stdcell, with the pin-access and routed-load checks", whose list is
+       empty or names each miss. Not built yet (``todo:check:pin_access``).
+   * - T5
+     - The routed-load check had no tolerance
+     - ±0.1 fC of spread allows about 0.26 fF between the two N drivers of a P multiplexer (from
+       the skew rows, 2.34 fC for 6 fF at slow and −40 °C) and near 0.1 fF between Q and Q_N (about
+       0.9 fC per fF in the sensitivity run of the mismatch study, not kept), which no general router
+       matches. A max_capacitance counted as routed load also left the second P input out.
+     - medium
+     - Each tolerance is derived from the spread limit and a named sensitivity run, and
+       max_capacitance is the whole load. The macro matches its nets by generated, mirrored wiring,
+       and the block's misses are listed figures.
+     - The routed-load check of the same issue, with tests just past each tolerance in both
+       orders. Not built yet (``todo:check:routed_load``).
+
+With the new corner the rows of ``signoff/keldyn.limits.toml`` were restated. The rows that ran at
+slow_1p08V_125C with ``temp = -40`` now run on slow_1p08V_m40C under the same names:
+``p_diff_slow_cold``, ``p_low_slow_cold``, ``p_correct_slow_cold``, ``n_held_real_q_slow_cold``,
+``n_held_real_qn_slow_cold``, ``p_charge_spread_slow_cold``, ``p_mux_diff_slow_cold``,
+``p_mux_low_slow_cold``, ``p_mux_correct_slow_cold`` and ``p_mux_charge_spread_slow_cold``. The
+rows that ran at both temperatures now list both slow corners under the same names:
+``n_low_slow_inv_q``, ``n_low_slow_inv_qn``, ``n_low_slow_buf_q``, ``n_low_slow_buf_qn``,
+``n_low_real_slow``, ``p_history_slow``, ``n_mux_low_slow``, ``lane_n_low_slow`` and ``fmax_slow``.
+The rows that only repeated at −40 °C a row that runs at every corner were removed, because that
+row now covers slow_1p08V_m40C. ``n_mux_high``, ``n_mux_held``, ``n_mux_correct``,
+``n_mux_charge_spread``, ``p_mux_charge_spread_skew_a``, ``p_mux_charge_spread_skew_b``,
+``lane_correct``, ``lane_p_diff``, ``lane_p_low`` and ``lane_n_high`` replace the rows of the same
+name with ``_slow_cold`` appended.
+
+Faults found while characterising the multiplexers
+--------------------------------------------------
+
+Building the Liberty of both multiplexers at the four corners within the time budget of the third
+review (T3) turned up four faults of the characteriser and its stimulus. Each was found by running
+the searches on the extracted cells and reading their waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The setup search of S on kd_dyp_mux2_1 found no working offset
+     - The search drove the fallen side pairs of the P multiplexer to 0.40 V at every corner, while
+       the interface budget holds an N output at 0.30 V at slow. At slow and −40 °C the data device
+       then has about 0.56 V of gate drive and cuts off, and the output that evaluates reaches only
+       0.16 V by the falling CLK edge against the 0.25 V of its levels, even with S settled 500 ps
+       early (0.715 V with the pins at 0.30 V). No offset could work, and the run stopped.
+     - high
+     - Every fallen N level that the characteriser drives, in the setup and hold, arc, capacitance
+       and load-limit runs, is the corner's N low limit (``nlow``: 0.30 V at both slow corners,
+       0.40 V at typical and fast), and the P cells' ``levels`` in ``signoff/keldyn.toml`` name
+       ``nlow`` in the same way. A search with no working offset stops with the cell, pin, check
+       and corner named and writes no Liberty.
+     - ``tests/test_characterize.py``: an inverter without its evaluate switch, whose search must
+       stop naming kd_dyn_inv_1, pin A and typ_1p20V_25C; the levels test; the S tables of
+       kd_dyp_mux2_1 in each corner's P Liberty.
+   * - K2
+     - CLK stayed high longer than half the period in the setup and hold trials
+     - The trial placed the falling CLK edge half a period after the end of the rising one, so CLK
+       was high for half the period plus the CLK edge between its 50 % points (1.75 ns with the
+       750 ps edge instead of 1 ns). The slowest CLK edge's points were optimistic.
+     - medium
+     - CLK is high for half the rated period between its 50 % points.
+     - ``tests/cases/characterize/data_check.sp``, which takes the same timing, at one setup and
+       one hold entry (correct at the value, wrong 30 % short of it).
+   * - K3
+     - A late edge moves the supply charge with the outputs correct
+     - The charge that an input edge couples into the cell through its devices' gates flows back to
+       VDD while the precharge devices are on, but to C_S and VSS once evaluation has begun. At
+       typical, S of kd_dyn_mux2_1 moving 0 to 25 ps before the slowest CLK edge lowered the charge
+       of a whole trial by 0.38 fC while both outputs evaluated correctly, and it was within 0.05 fC
+       again for S edges from about −110 to −190 ps, so the charge limit gives a band of failing
+       offsets above working ones (design review M2 found the data edges' part of it). A first
+       version judged the charge of the whole trial within 0.05 fC; with each pair at the setups it
+       gave, the nmux bench spread 0.43 to 0.52 fC, because a late edge moves charge across the
+       rising CLK edge, from one period into the next, and keeps the sum.
+     - high
+     - A setup trial also requires the charge from the rising CLK edge on within 0.025 fC of an
+       early edge's (a quarter of the spread limit), and each setup must also work 100 ps above the
+       edge found. The nmux bench runs with each pair's edge at its setup from the Liberty.
+     - ``tests/test_characterize.py`` (the charge verdict just inside and past 0.025 fC in both
+       senses), and the rows ``n_mux_charge_spread_setup_*`` and ``n_mux_correct_setup_*`` at every
+       corner. An island of failing offsets more than 100 ps above the edge found is not searched
+       for, and only the side state that gives the pair control of the outputs is searched.
+   * - K4
+     - The P data arcs at slow and −40 °C had no measurable point at the slowest edges
+     - The slowest P input edges came from an N inverter loaded past its max_capacitance, whose
+       output ended at 0.37 V, above the 0.30 V limit. From such an input kd_dyp_mux2_1 did not
+       reach 2 % of VDD within the 2 ns evaluation at 0.3 ns of input slew.
+     - high
+     - The driver's extra load is capped where its output is still at ``nlow`` half the rated
+       period after its CLK edge, and a slower edge comes from a wire resistance between it and the
+       P pins. The first evaluation of a P data run lasts 3 ns at the slow corners. kd_dyp_mux2_1
+       then takes 1.46 to 1.71 ns from an input of 0.3 ns slew at slow and −40 °C, past the rated
+       half period, which the Liberty shows.
+     - ``tests/test_characterize.py`` (driver loads read, just past the slew tolerance in both
+       senses, a missing and a garbled result), and every P table at every corner.
+   * - K5
+     - A P cell's CLK rising arc depends on the cycle before
+     - The node between M2 and the input pair of a P stage floats in precharge and keeps the charge
+       of the evaluation before it. At typical, 75 ps CLK edge and 1 fF, kd_dyp_inv_1's CLK rising
+       arc with A_N low took 69.0 ps after an evaluation and 80.7 ps from the DC point of
+       precharge, and a slew at 375 ps CLK edge 19.8 ps against 25.5 ps. The tables took it after
+       an evaluation, and signoff's arcs check, which starts from DC and from its own sequences,
+       judged them up to 40 % apart.
+     - high
+     - The P clock runs start from the DC point of precharge, which gave the slower figure in both
+       cases compared. The history itself is a property of the P stage, left to the change of the P
+       stages (issue "P stages that end on shared charge, and the supply charge under mismatch").
+     - signoff's arcs check of the P cells' CLK arcs, and the pending row that lists what it still
+       finds.

@@ -222,11 +222,11 @@ The search on the extracted lane with 6 fF beyond the stated load on each N outp
      - 2333 MHz
      - 500 MHz
      - 21 %
-   * - slow_1p08V_125C at 125 °C
+   * - slow_1p08V_125C
      - 833 MHz
      - 500 MHz
      - 60 %
-   * - slow_1p08V_125C at −40 °C
+   * - slow_1p08V_m40C
      - 669 MHz
      - 500 MHz
      - 75 %
@@ -234,5 +234,6 @@ The search on the extracted lane with 6 fF beyond the stated load on each N outp
 The slow corner is rated at 500 MHz, the highest round figure within 80 % of the colder result
 (535 MHz), and replaces the provisional 250 MHz. Every corner's ``tclk`` in
 ``signoff/keldyn.limits.toml`` is therefore 2 ns, and the rows ``fmax_typ``, ``fmax_fast`` and
-``fmax_slow`` hold each corner to 625 MHz. The figures are from ``signoff run signoff/keldyn.toml
---only spec`` of this change.
+``fmax_slow`` hold each corner to 625 MHz, ``fmax_slow`` at both slow corners. The figures are from
+``signoff run signoff/keldyn.toml --only spec`` of this change, and the run with the slow and cold
+corner of its own gave the same to within 1 MHz (1465.6, 2332.8, 832.8 and 668.8 MHz).

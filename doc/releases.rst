@@ -13,13 +13,13 @@ a ``todo:`` row in the pending list.
      - State
    * - 0.1
      - rule table, template, kd_dyn_inv_1, kd_dyn_buf_1, kd_dyp_inv_1, kd_dyn_mux2_1,
-       kd_dyp_mux2_1, the swing bench, Liberty at three corners, the C_S sizing study and the
+       kd_dyp_mux2_1, the swing bench, Liberty at four corners, the C_S sizing study and the
        routed block
-     - rule table, template, kd_dyn_inv_1, kd_dyn_buf_1, kd_dyp_inv_1, the swing, nora and
-       history benches and the C_S sizing study are built, and the three cells pass drc, abutment,
-       lvs, pex, lef, original, logic and faults; the N cells have Liberty at three corners. Open:
-       the N held level under the real P inputs and two mismatch rows (listed misses), the P cells'
-       Liberty, the multiplexer cells and the routed block
+     - rule table, template, the five cells with their layouts, LEF, Verilog and Liberty at four
+       corners, the swing, nora, history, nmux, pmux and lane benches and the C_S sizing study are
+       built. Open: the N held level under the real P inputs and the P multiplexer's charge with
+       unequally loaded drivers (listed misses), the P data arcs that signoff cannot drive (a
+       ``tool:`` row), and the routed block
    * - 0.2
      - kd_dyn_and2_1, kd_dyp_and2_1, kd_dyn_stb_1, kd_mcml_inv_1, kd_dr2cmos_1 and the cascade
        benches

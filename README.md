@@ -33,16 +33,16 @@ most 80 % of the lane's highest clock rate there (doc/multiplexers.rst).
 
 ## Timing
 
-`lib/` holds two Liberty files per corner (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C):
-keldyn_CORNER.lib for the N-type cells and keldyn_p_CORNER.lib for the P-type cells. Read both. The
-N outputs swing only from VDD down to about 0.2 to 0.4 V, so the N library takes delays at 50 % of
-VDD and slews between 45 % and 85 %. The P outputs rise only a few hundred millivolts, so the P
-library takes output delays at 6 % of VDD and slews between 2 % and 10 %, and its input delays at
-50 %, where the N library's arrival times are. The slow tables hold the worse of 125 °C and −40 °C.
-Each N output's max_capacitance is the largest load at which its low level still meets the interface
-budget, so keep N-to-P nets short and never buffer them. Use the slow libraries for setup and the
-fast ones for hold, since the slow tables take the slower temperature. The two multiplexers have no
-Liberty yet (signoff/pending gives the reason).
+`lib/` holds two Liberty files per corner (typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C,
+fast_1p32V_m40C): keldyn_CORNER.lib for the N-type cells and keldyn_p_CORNER.lib for the P-type
+cells. Read both. The N outputs swing only from VDD down to about 0.2 to 0.4 V, so the N library
+takes delays at 50 % of VDD and slews between 45 % and 85 %. The P outputs rise only a few hundred
+millivolts, so the P library takes output delays at 6 % of VDD and slews between 2 % and 10 %, and
+its input delays at 50 %, where the N library's arrival times are. The kit has no slow corner at
+−40 °C, but the N evaluation is up to 27 % slower there than at 125 °C, so time your block at all
+four corners. Each N output's max_capacitance is the largest load at which its low level still
+meets the interface budget, less a margin for device mismatch, so keep N-to-P nets short and never
+buffer them.
 
 OpenSTA times an N output into a P input correctly (doc/characterization.rst shows how), but it
 extrapolates a P output into any pin or port of another library to that library's thresholds,
@@ -57,7 +57,11 @@ cycle, so it reports about twice the power; budget with the charge per period th
 load).
 
 Every input that a CMOS source drives (the inputs of the N-type cells and the select pair of a P-type
-multiplexer) carries setup_rising and hold_falling checks to CLK. OpenSTA takes a hold_falling check
+multiplexer) carries setup_rising and hold_falling checks to CLK. The setup is the later of two
+edges: the last at which the outputs still evaluate correctly, and the last at which the supply
+charge from the rising CLK edge on stays within 0.025 fC of an early edge's, because an input that
+moves near the rising CLK edge sends the charge it couples into the cell to VSS instead of VDD, and
+from one clock period into the next. OpenSTA takes a hold_falling check
 against the falling edge before the launching edge, which passes an input that a rising-edge flop
 changes in the middle of evaluation. Constrain every CMOS-driven data input of these cells with
 
@@ -76,11 +80,12 @@ tool. Two commands do all the set-up and the checks:
     make          # builds every view under build/: layouts, LEF, extracted netlists, Liberty, Verilog
     make test     # runs the tests, then signoff run signoff/keldyn.toml
 
-`make study` runs the C_S sizing study (doc/cs_sizing.rst) on the figures of the last `make test`.
-`make` characterises the cells at every corner, which takes a few minutes; `make WORKERS=2` limits
-the parallel ngspice runs. `make update` copies the rebuilt LEF, Liberty and Verilog over the
-committed files in `lef/`, `lib/` and `cells/`. Only a `signoff run` whose
-last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+`make study` runs the C_S sizing study (doc/cs_sizing.rst) on the figures of the last `make test`,
+and `make low_mismatch` the mismatch study behind max_capacitance (lib/keldyn_low_mismatch.csv,
+doc/characterization.rst). `make` characterises the cells at every corner, which takes about 13
+minutes on two cores; `make WORKERS=2` limits the parallel ngspice runs. `make update` copies the
+rebuilt LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `cells/`. Only a
+`signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list in `signoff/pending`, which also holds every cell, bench, study and planted fault that is not
 built yet.
 
