@@ -16,14 +16,14 @@ module kd_dyn_buf_1 (A, A_N, CLK, Q, Q_N);
     (CLK => Q) = (0.105, 0.054);
     // cell_rise and cell_fall at input slew 0.03 ns and load 0.006 pF (index_1[1], index_2[2])
     (CLK => Q_N) = (0.106, 0.054);
-    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A slew 0.03 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, A, 0.058);
     // setup_rising rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A slew 0.03 ns (index_1[1], index_2[1])
     $setup(A, posedge CLK, 0.133);
-    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A_N slew 0.03 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, A_N, 0.058);
+    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A slew 0.03 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, A, 0.058);
     // setup_rising rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A_N slew 0.03 ns (index_1[1], index_2[1])
     $setup(A_N, posedge CLK, 0.133);
+    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A_N slew 0.03 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, A_N, 0.058);
   endspecify
 endmodule
 `endcelldefine

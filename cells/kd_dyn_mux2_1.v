@@ -16,30 +16,30 @@ module kd_dyn_mux2_1 (A, A_N, B, B_N, S, S_N, CLK, Q, Q_N);
     (CLK => Q) = (0.075, 0.126);
     // cell_rise and cell_fall, the larger of 2 arcs, at input slew 0.03 ns and load 0.006 pF (index_1[1], index_2[2])
     (CLK => Q_N) = (0.075, 0.126);
-    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A slew 0.03 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, A, 0.011);
     // setup_rising rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A slew 0.03 ns (index_1[1], index_2[1])
     $setup(A, posedge CLK, 0.089);
-    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A_N slew 0.03 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, A_N, 0.011);
+    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A slew 0.03 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, A, 0.011);
     // setup_rising rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A_N slew 0.03 ns (index_1[1], index_2[1])
     $setup(A_N, posedge CLK, 0.089);
-    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and B slew 0.03 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, B, 0.011);
+    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and A_N slew 0.03 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, A_N, 0.011);
     // setup_rising fall_constraint, the larger of rise and fall, at CLK slew 0.07 ns and B slew 0.03 ns (index_1[1], index_2[1])
     $setup(B, posedge CLK, 0.088);
-    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and B_N slew 0.03 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, B_N, 0.011);
+    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and B slew 0.03 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, B, 0.011);
     // setup_rising rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and B_N slew 0.03 ns (index_1[1], index_2[1])
     $setup(B_N, posedge CLK, 0.088);
-    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and S slew 0.03 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, S, 0.049);
+    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and B_N slew 0.03 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, B_N, 0.011);
     // setup_rising rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and S slew 0.03 ns (index_1[1], index_2[1])
     $setup(S, posedge CLK, 0.164);
-    // hold_falling fall_constraint, the larger of rise and fall, at CLK slew 0.07 ns and S_N slew 0.03 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, S_N, 0.049);
+    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.07 ns and S slew 0.03 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, S, 0.049);
     // setup_rising fall_constraint, the larger of rise and fall, at CLK slew 0.07 ns and S_N slew 0.03 ns (index_1[1], index_2[1])
     $setup(S_N, posedge CLK, 0.164);
+    // hold_falling fall_constraint, the larger of rise and fall, at CLK slew 0.07 ns and S_N slew 0.03 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, S_N, 0.049);
   endspecify
 endmodule
 `endcelldefine

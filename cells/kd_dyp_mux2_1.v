@@ -26,16 +26,16 @@ module kd_dyp_mux2_1 (A, A_N, B, B_N, S, S_N, CLK, Q, Q_N);
     (CLK => Q_N) = (0.235, 0.165);
     // cell_rise at input slew 0.006 ns and load 0.003 pF (index_1[1], index_2[2])
     (B => Q_N) = 0.114;
-    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.014 ns and S slew 0.006 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, S, 0.040);
     // setup_rising rise_constraint, the larger of rise and fall, at CLK slew 0.014 ns and S slew 0.006 ns (index_1[1], index_2[1])
     // the entry is -0.174383 ns; $setup takes no negative limit, so 0 stands in
     $setup(S, posedge CLK, 0.000);
-    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.014 ns and S_N slew 0.006 ns (index_1[1], index_2[1])
-    $hold(negedge CLK, S_N, 0.040);
+    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.014 ns and S slew 0.006 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, S, 0.040);
     // setup_rising rise_constraint, the larger of rise and fall, at CLK slew 0.014 ns and S_N slew 0.006 ns (index_1[1], index_2[1])
     // the entry is -0.174383 ns; $setup takes no negative limit, so 0 stands in
     $setup(S_N, posedge CLK, 0.000);
+    // hold_falling rise_constraint, the larger of rise and fall, at CLK slew 0.014 ns and S_N slew 0.006 ns (index_1[1], index_2[1])
+    $hold(negedge CLK, S_N, 0.040);
   endspecify
 endmodule
 `endcelldefine

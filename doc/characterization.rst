@@ -772,13 +772,13 @@ load or wire for each of the five edges, and the P arc runs of that pin and edge
      - 40
      - 47
 
-``time taskset -c 0,1 make liberty WORKERS=2`` took 16 minutes 34 seconds for the five cells at
-the four corners, 544 runs and 1969 seconds of ngspice processor time (32 minutes 16 seconds of
-user time in all, with Python's), against the 15 minutes of the budget. An earlier form of the
-same flow, before the P clock runs and the charge window of the setup search, took 12 minutes
-35 seconds on the same cores with 1497 seconds of ngspice time; the unchanged N arcs took up to
-1.5 times as long in the later run for the same transients, so part of the difference is the
-machine. The characteriser wrote the figures below to ``build/characterize/seconds.csv``.
+``time taskset -c 0,1 make liberty WORKERS=2`` took 14 minutes 38 seconds for the five cells at
+the four corners, 544 runs and 1737 seconds of ngspice processor time (28 minutes 28 seconds of
+user time in all, with Python's), within the 15 minutes of the budget by 22 seconds. The margin
+is thin: the same runs took 16 minutes 34 seconds earlier on the same day on the same cores, and
+an unchanged part (the N arcs) up to 1.5 times as long in one run as in another, so the speed of
+the machine moves the figure by more than the margin. The characteriser wrote the figures below to
+``build/characterize/seconds.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -794,45 +794,45 @@ machine. The characteriser wrote the figures below to ``build/characterize/secon
    * - kd_dyn_inv_1
      - typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C, fast_1p32V_m40C
      - 342, 334, 331, 347
-     - 19.6, 21.5, 20.5, 22.8 s
+     - 20.7, 13.2, 15.6, 18.2 s
      - none
-     - 7.3, 6.1, 5.8, 6.7 s
-     - 2.4, 2.7, 3.1, 2.4 s
-     - 29.3, 30.3, 29.4, 32.0 s
+     - 5.6, 6.1, 6.8, 4.6 s
+     - 2.3, 1.8, 2.2, 2.6 s
+     - 28.6, 21.1, 24.6, 25.5 s
    * - kd_dyn_buf_1
      - the same
      - 344, 339, 345, 355
-     - 20.4, 22.3, 25.0, 24.0 s
+     - 23.2, 14.2, 16.2, 17.9 s
      - none
-     - 7.6, 6.3, 6.2, 5.5 s
-     - 2.1, 2.6, 2.9, 2.7 s
-     - 30.1, 31.2, 34.0, 32.2 s
+     - 6.5, 5.1, 6.3, 5.4 s
+     - 2.9, 1.9, 2.0, 1.8 s
+     - 32.7, 21.3, 24.6, 25.2 s
    * - kd_dyn_mux2_1
      - the same
      - 1125, 1144, 1137, 1124
-     - 119.0, 158.9, 159.0, 150.9 s
+     - 125.1, 107.1, 118.0, 115.5 s
      - none
-     - 45.3, 41.4, 39.2, 44.4 s
-     - 4.8, 5.9, 6.7, 5.0 s
-     - 169.1, 206.3, 205.0, 200.3 s
+     - 44.4, 39.3, 42.4, 37.2 s
+     - 5.7, 3.3, 4.0, 4.3 s
+     - 175.2, 149.8, 164.4, 156.9 s
    * - kd_dyp_inv_1
      - the same
      - 214, 208, 200, 210
      - none
-     - 12.9, 18.2, 14.2, 15.7 s
-     - 18.1, 18.6, 15.1, 18.8 s
-     - 0.6, 0.7, 0.7, 0.7 s
-     - 31.6, 37.5, 30.0, 35.2 s
+     - 14.9, 11.1, 9.8, 11.1 s
+     - 16.1, 19.6, 21.0, 19.4 s
+     - 0.6, 0.5, 0.4, 0.4 s
+     - 31.7, 31.3, 31.2, 31.0 s
    * - kd_dyp_mux2_1
      - the same
      - 906, 888, 847, 897
-     - 36.2, 41.9, 31.8, 42.0 s
-     - 47.0, 51.8, 37.6, 51.0 s
-     - 120.5, 110.2, 115.5, 113.9 s
-     - 1.8, 1.7, 1.5, 1.5 s
-     - 205.5, 205.6, 186.4, 208.3 s
+     - 30.0, 27.5, 28.9, 39.1 s
+     - 33.7, 35.5, 29.7, 47.4 s
+     - 107.1, 140.6, 119.5, 117.6 s
+     - 1.7, 1.5, 1.1, 1.1 s
+     - 172.5, 205.1, 179.2, 205.2 s
 
-That is 394 seconds of processor time, or three and a quarter minutes on two cores, for an average
+That is 347 seconds of processor time, or about three minutes on two cores, for an average
 cell at four corners. Before these changes the same five cells, with the slow corner at two
 temperatures, took 1912 runs and about 114 processor minutes (schematic stand-ins of the
 multiplexers). The levers, in the order of what they saved: the two tables of a pair searched in

@@ -322,6 +322,15 @@ def test_slowest_side_state_in_both_orders():
         assert point == {"data_delay": 3.0, "data_slew": 5.0, "high": 0.5}
 
 
+def test_constraint_tables_keep_their_order_whatever_order_the_runs_finished_in():
+    edges = {"rise": {(1, 2): 3.0}, "fall": {(1, 2): 4.0}}
+    for order in (("setup_rising", "hold_falling"), ("hold_falling", "setup_rising")):
+        tables = liberty.constraint_tables({check: edges for check in order}, "A", ([1], [2]))
+        assert list(tables) == ["setup_rising", "hold_falling"]
+    assert liberty.constraint_tables({"hold_falling": edges}, "A_N", ([1], [2]))["hold_falling"] == {
+        "rise_constraint": [[4.0]], "fall_constraint": [[3.0]]}
+
+
 def test_p_cell_without_constraints_or_load_limit_combines():
     figures = {"p": {"pins": {"leakage": {"s": 1.0}}, "arcs": {("Q", 0): {0: {1: [{"high": 0.4, "data_delay": 1.0}]},
                                                                           1: {1: [{"high": 0.2, "data_delay": 2.0}]}}}}}

@@ -2,6 +2,7 @@
 
 from keldyn.characterize import arcs
 from keldyn.characterize.cells import CELLS, sdf_condition, when
+from keldyn.characterize.constraints import WINDOWS as CHECK_ORDER
 
 # Figures whose worse value is the smaller one: the P output's level at the end of evaluation
 LEAST = {"high"}
@@ -185,7 +186,9 @@ def constraint_tables(constraints, pin, check_ramps):
     """Setup and hold tables of one pin; the complement rises exactly when the true pin falls."""
     clocks, datas = check_ramps
     tables = {}
-    for check, edges in constraints.items():
+    # The checks in a fixed order, whatever order their runs finished in
+    for check in sorted(constraints, key=list(CHECK_ORDER).index):
+        edges = constraints[check]
         rise, fall = edges["rise"], edges["fall"]
         if pin.endswith("_N"):
             rise, fall = fall, rise

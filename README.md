@@ -82,7 +82,7 @@ tool. Two commands do all the set-up and the checks:
 
 `make study` runs the C_S sizing study (doc/cs_sizing.rst) on the figures of the last `make test`,
 and `make low_mismatch` the mismatch study behind max_capacitance (lib/keldyn_low_mismatch.csv,
-doc/characterization.rst). `make` characterises the cells at every corner, which takes about 13
+doc/characterization.rst). `make` characterises the cells at every corner, which takes about 15
 minutes on two cores; `make WORKERS=2` limits the parallel ngspice runs. `make update` copies the
 rebuilt LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `cells/`. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
