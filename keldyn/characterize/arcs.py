@@ -206,18 +206,61 @@ def p_circuit(cell, output, term, values, corner, temp, full, load, title, hando
                     f"cq q 0 {load}", f"cq_n q_n 0 {load}", ".control", "set wr_singlescale"]
 
 
+def slew_at(variable, result, wire, vdd, search_stop, target):
+    """Lines that run the search transient at exp(variable), a load or a wire, and leave slew - target."""
+    element = "rdrv" if wire else "cdrv"
+    return [f"let k_value = exp({variable})", f"alter {element} = $&k_value", f"alter {element}_n = $&k_value",
+            f"tran {P_STEP} {search_stop:.6g} 0 {P_STEP}",
+            f"meas tran drv_end FIND v(drv_q) AT={search_stop - 1e-12:.6g}",
+            f"set k_text = {SEARCH_AFTER:.6g}",
+            f"if $&drv_end lt {N.slew_low * vdd:.6g}",
+            f"meas tran drv_high WHEN v(drv_q)={N.slew_high * vdd:.6g} FALL=1",
+            f"meas tran drv_low WHEN v(drv_q)={N.slew_low * vdd:.6g} FALL=1",
+            "let k_now = drv_low - drv_high", "set k_text = $&k_now",
+            "end", "destroy all", f"let {result} = $k_text - {target:.6g}",
+            f"if abs({result}) lt abs(k_best_gap)", f"let k_best = {variable}", f"let k_best_gap = {result}",
+            "end"]
+
+
+def slew_search(first, second, floor, ceiling, wire, vdd, search_stop, target):
+    """Lines of one bracketed search between two first values (ngspice expressions of their logs)."""
+    def run(variable, result):
+        return slew_at(variable, result, wire, vdd, search_stop, target)
+
+    found = ["let k_best = 0", "let k_best_gap = 1", "let k_pinned = 0", f"let k_a = {first}"]
+    found += run("k_a", "k_fa") + [f"let k_b = {second}"] + run("k_b", "k_fb")
+
+    # Widen the bracket to an end of the range where both first values lie on one side
+    found += ["if k_fa gt 0", "let k_b = k_a", "let k_fb = k_fa", f"let k_a = {floor}"]
+    found += run("k_a", "k_fa") + ["if k_fa gt 0", "let k_pinned = 1", "end", "end"]
+    found += ["if k_fb lt 0", "let k_a = k_b", "let k_fa = k_fb", f"let k_b = {ceiling}"]
+    found += run("k_b", "k_fb") + ["if k_fb lt 0", "let k_pinned = 1", "end", "end"]
+
+    found += ["let k_step = 0", "let k_side = 0",
+              f"while (k_step lt {DRIVER_STEPS}) & (k_pinned lt 0.5) & "
+              f"(abs(k_best_gap) gt {SLEW_TOLERANCE * target:.6g})",
+              "let k_x = (k_a * k_fb - k_b * k_fa) / (k_fb - k_fa)",
+              "if k_side eq 0", "let k_x = (k_a + k_b) / 2", "end"] + run("k_x", "k_fx")
+    found += ["let k_bisected = (k_side eq 0)",
+              "if k_fx gt 0", "let k_b = k_x", "let k_fb = k_fx", "if k_side gt 0.5", "let k_fa = k_fa / 2",
+              "end", "let k_side = 1", "else", "let k_a = k_x", "let k_fa = k_fx", "if k_side lt -0.5",
+              "let k_fb = k_fb / 2", "end", "let k_side = -1", "end",
+              "if k_bisected lt 0.5", "let k_side = 0", "end", "let k_step = k_step + 1", "end"]
+    return found
+
+
 def driver_deck(cell, output, term, values, corner, temp, ramps, load):
     """One run that finds, for each table edge, the driver's extra load and wire that give the table's slew.
 
     The N output at the P pin must fall with the table's slew at the N thresholds, as OpenSTA carries
     an N output into the P library, and end at or below the corner's N low limit, as a driver within
     its max_capacitance does. The run first finds the largest extra load at which the driver's output
-    is still at that limit half the rated period after its CLK edge. A slew that this load reaches comes from a smaller load alone;
-    a slower one keeps that load and comes from a wire resistance between the driver and the P pins.
-    Each search works in log space by bisection and false position in turn, inside a bracket made
-    from two first values. An output that never reaches 45 % counts as slow as the whole search time,
-    and where even the lightest load is too slow, as at the smallest slew at slow, that load stands.
-    The P outputs carry the lightest load of the tables.
+    is still at that limit half the rated period after its CLK edge. A slew that this load reaches
+    comes from a smaller load alone; a slower one keeps that load and comes from a wire resistance
+    between the driver and the P pins. Each search works in log space by bisection and false position
+    in turn, inside a bracket made from two first values. An output that never reaches 45 % counts as
+    slow as the whole search time, and where even the lightest load is too slow, as at the smallest
+    slew at slow, that load stands. The P outputs carry the lightest load of the tables.
     """
     vdd = corner.vdd
     pin, _ = cell.falling(term)
@@ -239,52 +282,13 @@ def driver_deck(cell, output, term, values, corner, temp, ramps, load):
 
     for index, full in enumerate(ramps):
         clocks, drive, _ = p_edges(full, corner)
-        search_stop = drive + full + SEARCH_AFTER
-        target = full * N.span
-        tolerance = SLEW_TOLERANCE * target
+        timing = (vdd, drive + full + SEARCH_AFTER, full * N.span)
         lines.append(f"alter @vclk[pwl] = [ {clock(vdd, full, clocks)[4:-1]} ]")
         lines.append(f"alter @vclk_n[pwl] = [ {clock(vdd, full, [drive])[4:-1]} ]")
 
-        def slew_at(variable, result, wire):
-            """Lines that run the search transient at exp(variable), a load or a wire, and leave slew - target."""
-            element = "rdrv" if wire else "cdrv"
-            return [f"let k_value = exp({variable})", f"alter {element} = $&k_value", f"alter {element}_n = $&k_value",
-                    f"tran {P_STEP} {search_stop:.6g} 0 {P_STEP}",
-                    f"meas tran drv_end FIND v(drv_q) AT={search_stop - 1e-12:.6g}",
-                    f"set k_text = {SEARCH_AFTER:.6g}",
-                    f"if $&drv_end lt {N.slew_low * vdd:.6g}",
-                    f"meas tran drv_high WHEN v(drv_q)={N.slew_high * vdd:.6g} FALL=1",
-                    f"meas tran drv_low WHEN v(drv_q)={N.slew_low * vdd:.6g} FALL=1",
-                    "let k_now = drv_low - drv_high", "set k_text = $&k_now",
-                    "end", "destroy all", f"let {result} = $k_text - {target:.6g}",
-                    f"if abs({result}) lt abs(k_best_gap)", f"let k_best = {variable}", f"let k_best_gap = {result}",
-                    "end"]
-
-        def search(first, second, floor, ceiling, wire):
-            """Lines of one bracketed search between two first values (ngspice expressions of their logs)."""
-            found = ["let k_best = 0", "let k_best_gap = 1", "let k_pinned = 0", f"let k_a = {first}"]
-            found += slew_at("k_a", "k_fa", wire) + [f"let k_b = {second}"] + slew_at("k_b", "k_fb", wire)
-
-            # Widen the bracket to an end of the range where both first values lie on one side
-            found += ["if k_fa gt 0", "let k_b = k_a", "let k_fb = k_fa", f"let k_a = {floor}"]
-            found += slew_at("k_a", "k_fa", wire) + ["if k_fa gt 0", "let k_pinned = 1", "end", "end"]
-            found += ["if k_fb lt 0", "let k_a = k_b", "let k_fa = k_fb", f"let k_b = {ceiling}"]
-            found += slew_at("k_b", "k_fb", wire) + ["if k_fb lt 0", "let k_pinned = 1", "end", "end"]
-
-            found += ["let k_step = 0", "let k_side = 0",
-                      f"while (k_step lt {DRIVER_STEPS}) & (k_pinned lt 0.5) & (abs(k_best_gap) gt {tolerance:.6g})",
-                      "let k_x = (k_a * k_fb - k_b * k_fa) / (k_fb - k_fa)",
-                      "if k_side eq 0", "let k_x = (k_a + k_b) / 2", "end"] + slew_at("k_x", "k_fx", wire)
-            found += ["let k_bisected = (k_side eq 0)",
-                      "if k_fx gt 0", "let k_b = k_x", "let k_fb = k_fx", "if k_side gt 0.5", "let k_fa = k_fa / 2",
-                      "end", "let k_side = 1", "else", "let k_a = k_x", "let k_fa = k_fx", "if k_side lt -0.5",
-                      "let k_fb = k_fb / 2", "end", "let k_side = -1", "end",
-                      "if k_bisected lt 0.5", "let k_side = 0", "end", "let k_step = k_step + 1", "end"]
-            return found
-
         # The slew at the load limit decides whether a load or a wire sets it
         lines += ["let k_best = 0", "let k_best_gap = 1", "let k_top = ln(k_limit)"]
-        lines += slew_at("k_top", "k_ftop", False)
+        lines += slew_at("k_top", "k_ftop", False, *timing)
         lines += ["if k_ftop ge 0"]
         if index == 0:
             starts = [f"ln({DRIVER_START[0]:.6g})", f"ln({DRIVER_START[1]:.6g})"]
@@ -295,13 +299,13 @@ def driver_deck(cell, output, term, values, corner, temp, ramps, load):
         lines += [f"let k_first = {starts[0]}", f"let k_second = {starts[1]}",
                   "if k_second gt k_top", "let k_second = k_top", "end",
                   "if k_first ge k_second", "let k_first = k_second - 1", "end"]
-        lines += search("k_first", "k_second", f"ln({lowest:.6g})", "k_top", False)
+        lines += slew_search("k_first", "k_second", f"ln({lowest:.6g})", "k_top", False, *timing)
         lines += ["let k_found = exp(k_best)", f"let k_wire = {shortest:g}", "else",
                   "alter cdrv = $&k_limit", "alter cdrv_n = $&k_limit"]
-        lines += search("ln(100)", "ln(3000)", f"ln({shortest * 1e3:g})", f"ln({longest:g})", True)
+        lines += slew_search("ln(100)", "ln(3000)", f"ln({shortest * 1e3:g})", f"ln({longest:g})", True, *timing)
         lines += ["let k_found = k_limit", "let k_wire = exp(k_best)",
                   f"alter rdrv = {shortest:g}", f"alter rdrv_n = {shortest:g}", "end"]
-        lines += [f"let k_slew = k_best_gap + {target:.6g}",
+        lines += [f"let k_slew = k_best_gap + {full * N.span:.6g}",
                   f"echo driver {index} = $&k_found $&k_wire $&k_slew $&k_pinned"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
@@ -348,7 +352,6 @@ def p_deck(cell, output, term, values, corner, temp, full, loads, driver):
     for index, load in enumerate(loads):
         lines += [f"alter cq = {load}", f"alter cq_n = {load}"]
         lines += spice.record(f"tran {P_STEP} {stop} 0 {P_STEP}", f"load{index}.txt", names, [("i_vdd", "vvdd")])
-
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -364,9 +367,8 @@ def clock_deck(cell, output, term, values, corner, temp, full, loads):
     pin, _ = cell.falling(term)
     title = f"{cell.name} CLK to {output} with {pin} low at {corner.name}, {temp} C, edge {full * 1e12:.1f} ps"
     lines = spice.bench(title, corner, temp, cell.name, [port.lower() for port in cell.ports])
-    fallen = {key: value for key, value in values.items()}
     pair = pin[:-2] if pin.endswith("_N") else pin
-    fallen[pair] = 1 if pin.endswith("_N") else 0
+    fallen = values | {pair: 1 if pin.endswith("_N") else 0}
     for name, level in levels(cell, fallen, corner).items():
         lines.append(f"v{name.lower()} {name.lower()} 0 {level:.6g}")
     lines += [f"vclk clk 0 {clock(vdd, full, [clock_rise, clock_fall])}", f"cq q 0 {loads[0]}", f"cq_n q_n 0 {loads[0]}",

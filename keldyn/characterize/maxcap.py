@@ -179,25 +179,14 @@ def edge(folder, cell, corner, temp, steps=STEPS):
     return {"extra": values["result"], "edge": capacitance, "level": values["level"]}
 
 
-def confirm_deck(cell, corner, temp, extra):
-    """One run with two trials: at the study's extra load, which must work, and one step beyond, which must not."""
-    lines = circuit(cell, corner, temp, f"{cell.name} load edge check at {corner.name}, {temp} C") + [".control"]
-    lines += [f"let extra = {extra:.6g}"] + trial(corner) + ["echo inside = $works", "echo charge = $load",
-                                                             "echo level = $level"]
-    lines += [f"let extra = {extra + STEP_WIDTH:.6g}"] + trial(corner) + ["echo beyond = $works"]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def confirm(folder, cell, corner, temp, extra):
-    """The edge at the study's extra load, where two trials confirm it, or None."""
-    values = spice.printed(spice.run(confirm_deck(cell, corner, temp, extra), folder))
-    if not {"inside", "beyond", "charge", "level"} <= set(values):
-        raise spice.SpiceError(f"{folder}: the load edge check printed no result")
-    if values["inside"] != 1 or values["beyond"] != 0:
+    """The edge at the study's extra load, where both low levels meet the limit there and not one step
+    beyond it, or None."""
+    inside, beyond = low_levels(folder, cell, corner, temp, [extra, extra + STEP_WIDTH])
+    limit = low_limit(corner)
+    if max(inside["Q"], inside["Q_N"]) > limit or max(beyond["Q"], beyond["Q_N"]) <= limit:
         return None
-    capacitance = -values["charge"] / (corner.vdd - values["level"])
-    return {"extra": extra, "edge": capacitance, "level": values["level"]}
+    return {"extra": extra, "edge": inside["load"], "level": inside["Q"]}
 
 
 def number(row, column, path):

@@ -132,10 +132,12 @@ def run_all(cells, corners, netlists, root, workers):
     seconds = {}
     drivers = {}
     with multiprocessing.Pool(workers, initializer=start_worker, initargs=(root, netlists)) as pool:
-        # Longest runs first, so that no worker is left with them at the end
-        first = sorted(tasks(cells, corners), key=lambda task: task[0] not in ("constraint", "maxcap", "driver"))
-        for phase in (first, None):
-            todo = first if phase is not None else list(p_arcs(drivers))
+        def phases():
+            # Longest runs first, so that no worker is left with them at the end
+            yield sorted(tasks(cells, corners), key=lambda task: task[0] not in ("constraint", "maxcap", "driver"))
+            yield list(p_arcs(drivers))
+
+        for todo in phases():
             for done, ((task, value), spent) in enumerate(pool.imap_unordered(timed, todo), 1):
                 kind, name, corner, temp, detail = task
                 key = (name, corner.name, kind)
