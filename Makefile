@@ -39,9 +39,18 @@ build/verilog/ready: build/lib/ready keldyn/specify.py $(CELLS:%=cells/%.v)
 	$(PYTHON) -m keldyn.specify build/lib/keldyn_p_typ_1p20V_25C.lib $(P_CELLS:%=cells/%.v) --out build/verilog
 	touch $@
 
+# The routed block of block/ through OpenROAD-flow-scripts, into build/block ([routed] of signoff)
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/kd_block/base
+build/block/ready: build/gds/ready $(wildcard block/*) $(wildcard lef/*.lef) $(wildcard lib/*.lib)
+	rm -rf build/block/results build/block/logs build/block/reports build/block/objects
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+		NUM_CORES=$(WORKERS)
+	touch $@
+
 views: build/gds/ready
 liberty: build/lib/ready
 verilog: build/verilog/ready
+block: build/block/ready
 
 # Copy the rebuilt abstracts, Liberty and Verilog models over the committed ones
 update: all
@@ -49,7 +58,7 @@ update: all
 	cp build/lib/*.lib build/lib/keldyn_loads.csv lib/
 	cp build/verilog/*.v cells/
 
-test: all
+test: all block
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/keldyn.toml
 
@@ -65,4 +74,4 @@ study: build/extracted/ready
 low_mismatch: build/extracted/ready
 	$(PYTHON) -m keldyn.studies.low_mismatch
 
-.PHONY: all views liberty verilog update test clean study low_mismatch
+.PHONY: all views liberty verilog block update test clean study low_mismatch

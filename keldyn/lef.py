@@ -28,16 +28,31 @@ def rect_lines(boxes, indent):
     return [f"{indent}RECT {number(b.left)} {number(b.bottom)} {number(b.right)} {number(b.top)} ;" for b in boxes]
 
 
+def net(seeds, metal1, via1, metal2):
+    """The Metal1 and Metal2 shapes joined to the seed pieces through Via1."""
+    upper, lower = db.Region(), seeds.dup()
+    while True:
+        vias = via1.interacting(lower) + via1.interacting(upper)
+        grown_upper = metal2.interacting(vias)
+        grown_lower = metal1.interacting(vias) + seeds
+        if grown_upper.count() == upper.count() and grown_lower.count() == lower.count():
+            return lower.merged(), upper.merged()
+        upper, lower = grown_upper, grown_lower
+
+
 def macro(gds, name, rules, directions):
-    """One MACRO: pins are the Metal1 pieces under each label, all other metal is OBS."""
+    """One MACRO: a signal pin is every Metal1 and Metal2 shape of the labelled net, a supply pin its
+    labelled Metal1 pieces, and all other metal is OBS."""
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(name)
     if cell is None:
         raise ValueError(f"{gds} has no cell {name}")
     dbu = layout.dbu
-    layer = {key: layout.layer(*rules.layer(key)) for key in ("Metal1", "Metal1_text", "Metal2", "prBoundary")}
+    layer = {key: layout.layer(*rules.layer(key))
+             for key in ("Metal1", "Metal1_text", "Via1", "Metal2", "prBoundary")}
     metal1 = db.Region(cell.begin_shapes_rec(layer["Metal1"])).merged()
+    via1 = db.Region(cell.begin_shapes_rec(layer["Via1"])).merged()
     metal2 = db.Region(cell.begin_shapes_rec(layer["Metal2"])).merged()
     outline = db.Region(cell.begin_shapes_rec(layer["prBoundary"])).bbox().to_dtype(dbu)
 
@@ -57,7 +72,7 @@ def macro(gds, name, rules, directions):
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {number(outline.width())} BY {number(outline.height())} ;", "  SYMMETRY X Y ;",
              f"  SITE {template.SITE} ;"]
-    used = db.Region()
+    used, used2 = db.Region(), db.Region()
     for pin, direction in directions.items():
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {POWER.get(pin, 'SIGNAL')} ;"]
         if pin in POWER:
@@ -65,8 +80,16 @@ def macro(gds, name, rules, directions):
         for piece in pieces[pin]:
             if not (piece & used).is_empty():
                 continue
-            used += piece
-            lines += ["    PORT", "      LAYER Metal1 ;"] + rect_lines(rectangles(piece, dbu), "        ") + ["    END"]
+            # A router may land a via on any shape of a signal net, so none of them is an obstruction
+            lower, upper = (piece, db.Region()) if pin in POWER else net(piece, metal1, via1, metal2)
+            if not (lower & used).is_empty() or not (upper & used2).is_empty():
+                raise ValueError(f"{name}: pin {pin} shares metal with another pin")
+            used += lower
+            used2 += upper
+            lines += ["    PORT", "      LAYER Metal1 ;"] + rect_lines(rectangles(lower, dbu), "        ")
+            if not upper.is_empty():
+                lines += ["      LAYER Metal2 ;"] + rect_lines(rectangles(upper, dbu), "        ")
+            lines.append("    END")
         lines.append(f"  END {pin}")
 
     # Everything that is not a pin blocks routing
@@ -74,8 +97,9 @@ def macro(gds, name, rules, directions):
     obstruction = metal1 - used
     if not obstruction.is_empty():
         lines += ["    LAYER Metal1 ;"] + rect_lines(rectangles(obstruction, dbu), "      ")
-    if not metal2.is_empty():
-        lines += ["    LAYER Metal2 ;"] + rect_lines(rectangles(metal2, dbu), "      ")
+    obstruction = metal2 - used2
+    if not obstruction.is_empty():
+        lines += ["    LAYER Metal2 ;"] + rect_lines(rectangles(obstruction, dbu), "      ")
     lines += ["  END", f"END {name}"]
     return lines
 
@@ -90,3 +114,29 @@ def site():
 def library(gds, name, rules, directions):
     return "\n".join([GENERATED, "VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", ""]
                      + macro(gds, name, rules, directions) + ["", "END LIBRARY", ""])
+
+
+def parse(text):
+    """The pins and obstructions of the one MACRO in a LEF that this module wrote: pins maps each pin
+    to its layers' rectangles, obs maps each layer to its rectangles, all in um."""
+    pins, obs = {}, {}
+    target, layer = None, None
+    for number_, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            target, layer = pins.setdefault(words[1], {}), None
+        elif words[0] == "OBS":
+            target, layer = obs, None
+        elif words[0] == "END" and len(words) == 1 and target is obs:
+            target = None
+        elif words[0] == "LAYER" and target is not None:
+            layer = words[1]
+        elif words[0] == "RECT":
+            if target is None or layer is None or len(words) != 6 or words[-1] != ";":
+                raise ValueError(f"line {number_}: RECT outside a pin or obstruction layer: {line.strip()}")
+            target.setdefault(layer, []).append(tuple(float(w) for w in words[1:5]))
+    if not pins:
+        raise ValueError("no PIN in the LEF")
+    return pins, obs

@@ -1,0 +1,41 @@
+# Places the keldyn cells of the block before global placement, each N cell beside the P cell it
+# drives, so that the N-to-P nets are a few microns long and no kit cell lands on them; the flow
+# places the kit latches and clock buffers around them. Sourced as POST_FLOORPLAN_TCL.
+
+# The first kd_dh row of the core, which starts on the core's origin
+set block [ord::get_db_block]
+set first ""
+foreach row [$block getRows] {
+  if {[[$row getSite] getName] == "kd_dh" && [$row getOrient] == "R0"} {
+    set origin [$row getOrigin]
+    if {$first == "" || [lindex $origin 1] < [lindex $first 1]} {
+      set first $origin
+    }
+  }
+}
+if {$first == ""} {
+  utl::error FLW 1 "place.tcl: no kd_dh row in R0, so ADDITIONAL_SITES did not make the double-height rows"
+}
+set dbu [$block getDbUnitsPerMicron]
+# The cells sit between the TopMetal1 straps of the platform's pdn.tcl (2.2 um wide every 75.6 um, the
+# one in this core at x = 70.46 um): pdngen does not look at standard cells, so the via stack that joins
+# a strap to the Metal1 rails would short every Metal2 wire of a keldyn cell that crosses a rail under it
+set x0 [expr {[lindex $first 0] / double($dbu) + 60.0}]
+set y0 [expr {[lindex $first 1] / double($dbu)}]
+
+# Every row here is an R0 kd_dh row, two rows (15.12 um) apart. In the lane the second N multiplexer
+# sits two sites past the P multiplexer, so that both N outputs run 7.68 um in x to the P inputs.
+proc put {name x y} {
+  place_inst -name $name -origin [list $x $y] -orientation R0 -status FIRM
+}
+put u_nmux0 $x0 [expr {$y0 + 6 * 7.56}]
+put u_pmux [expr {$x0 + 8.64}] [expr {$y0 + 6 * 7.56}]
+put u_nmux1 [expr {$x0 + 18.24}] [expr {$y0 + 6 * 7.56}]
+put u_ninv $x0 [expr {$y0 + 4 * 7.56}]
+put u_pinv0 [expr {$x0 + 5.28}] [expr {$y0 + 4 * 7.56}]
+put u_nbuf $x0 [expr {$y0 + 8 * 7.56}]
+put u_pinv1 [expr {$x0 + 5.28}] [expr {$y0 + 8 * 7.56}]
+
+# No repair or resizing step may put a kit cell on an N-to-P net or a P output; the cells themselves
+# stay free, since clock tree synthesis joins their CLK pins to its buffers
+set_dont_touch [get_nets {np_* lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n}]
