@@ -41,10 +41,14 @@ build/verilog/ready: build/lib/ready keldyn/specify.py $(CELLS:%=cells/%.v)
 
 # The routed block of block/ through OpenROAD-flow-scripts, into build/block ([routed] of signoff)
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/kd_block/base
+# The nets of the block bench (benches/block.sp): the N-to-P nets and the P outputs
+BLOCK_RC_NETS := np_m0_q np_m0_q_n np_m1_q np_m1_q_n np_inv_q np_inv_q_n np_buf_q np_buf_q_n \
+	lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n
 build/block/ready: build/gds/ready $(wildcard block/*) $(wildcard lef/*.lef) $(wildcard lib/*.lib)
 	rm -rf build/block/results build/block/logs build/block/reports build/block/objects
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
 		NUM_CORES=$(WORKERS)
+	$(PYTHON) -m keldyn.spef $(BLOCK_RESULTS)/6_final.spef build/block/kd_block_rc.sp $(BLOCK_RC_NETS)
 	touch $@
 
 views: build/gds/ready

@@ -29,6 +29,7 @@ export CORE_AREA = 20 20 140 140
 
 # Each N cell beside the P cell it drives, and no kit cell on an N-to-P net or a P output
 export POST_FLOORPLAN_TCL = $(KELDYN)/block/place.tcl
+export IO_CONSTRAINTS = $(KELDYN)/block/io.tcl
 export DONT_BUFFER_PORTS = 1
 
 # Fill cells alone, since decap cells break rule M1.b

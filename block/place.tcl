@@ -19,8 +19,9 @@ if {$first == ""} {
 set dbu [$block getDbUnitsPerMicron]
 # The cells sit between the TopMetal1 straps of the platform's pdn.tcl (2.2 um wide every 75.6 um, the
 # one in this core at x = 70.46 um): pdngen does not look at standard cells, so the via stack that joins
-# a strap to the Metal1 rails would short every Metal2 wire of a keldyn cell that crosses a rail under it
-set x0 [expr {[lindex $first 0] / double($dbu) + 60.0}]
+# a strap to the Metal1 rails would short every Metal2 wire of a keldyn cell that crosses a rail under it.
+# They end 2.4 um short of the core's right edge, next to the output pins that block/io.tcl puts there.
+set x0 [expr {[lindex $first 0] / double($dbu) + 90.24}]
 set y0 [expr {[lindex $first 1] / double($dbu)}]
 
 # Every row here is an R0 kd_dh row, two rows (15.12 um) apart. In the lane the second N multiplexer
@@ -39,3 +40,11 @@ put u_pinv1 [expr {$x0 + 5.28}] [expr {$y0 + 8 * 7.56}]
 # No repair or resizing step may put a kit cell on an N-to-P net or a P output; the cells themselves
 # stay free, since clock tree synthesis joins their CLK pins to its buffers
 set_dont_touch [get_nets {np_* lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n}]
+
+# Q and Q_N of one N cell on neighbouring tracks couple: 0.34 fF between np_inv_q and np_inv_q_n in
+# the first route, which let the held output sag 127 mV at slow and -40 C (benches/block.sp). Three
+# times the minimum spacing on the N-to-P nets keeps every pair apart.
+create_ndr -name np_apart -spacing {Metal2 0.63 Metal3 0.63 Metal4 0.63 Metal5 0.63}
+foreach net [get_nets np_*] {
+  assign_ndr -ndr np_apart -net [get_full_name $net]
+}
