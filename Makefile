@@ -64,6 +64,7 @@ update: all
 
 test: all block
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m keldyn.checks.routed_load --out build/routed_load --pending signoff/pending
 	signoff run signoff/keldyn.toml
 
 clean:
@@ -78,4 +79,15 @@ study: build/extracted/ready
 low_mismatch: build/extracted/ready
 	$(PYTHON) -m keldyn.studies.low_mismatch
 
-.PHONY: all views liberty verilog block update test clean study low_mismatch
+# Charge spread per fF of load difference between Q and Q_N of each N cell and between the two N
+# drivers of the P multiplexer, on 3 workers, written over lib/keldyn_load_sensitivity.csv, which the
+# routed-load check reads
+load_sensitivity: build/extracted/ready
+	$(PYTHON) -m keldyn.studies.load_sensitivity
+
+# N-to-P nets of the routed block against max_capacitance and the load tolerances, figures in
+# build/routed_load/routed_load.csv; a miss that signoff/pending does not list fails
+routed_load: build/block/ready
+	$(PYTHON) -m keldyn.checks.routed_load --out build/routed_load --pending signoff/pending
+
+.PHONY: all views liberty verilog block update test clean study low_mismatch load_sensitivity routed_load
