@@ -65,6 +65,7 @@ update: all
 test: all block
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m keldyn.checks.routed_load --out build/routed_load --pending signoff/pending
+	$(PYTHON) -m keldyn.block_timing --pending signoff/pending
 	signoff run signoff/keldyn.toml
 
 clean:
@@ -90,4 +91,15 @@ load_sensitivity: build/extracted/ready
 routed_load: build/block/ready
 	$(PYTHON) -m keldyn.checks.routed_load --out build/routed_load --pending signoff/pending
 
-.PHONY: all views liberty verilog block update test clean study low_mismatch load_sensitivity routed_load
+# Cold derate of the block's kit cells at slow and -40 C, simulated at both slow temperatures on 2
+# workers, written over lib/kit_cold_derate.csv, which block_timing reads
+kit_cold_derate: $(VENV)/ready
+	$(PYTHON) -m keldyn.studies.kit_cold_derate
+
+# The routed block timed by OpenSTA at every corner, reported in build/block_timing/report.txt; a
+# failure that signoff/pending does not list fails
+block_timing: build/block/ready
+	$(PYTHON) -m keldyn.block_timing --pending signoff/pending
+
+.PHONY: all views liberty verilog block update test clean study low_mismatch load_sensitivity routed_load \
+	kit_cold_derate block_timing

@@ -19,13 +19,17 @@ XU_PINV0 u_pinv0__A u_pinv0__A_N clk u_pinv0__Q u_pinv0__Q_N vdd vss kd_dyp_inv_
 XU_NBUF d1 d1_n clk u_nbuf__Q u_nbuf__Q_N vdd vss kd_dyn_buf_1
 XU_PINV1 u_pinv1__A u_pinv1__A_N clk u_pinv1__Q u_pinv1__Q_N vdd vss kd_dyp_inv_1
 
-* The output load of block/kd_block.sdc on each port
-CLANE_Q lane_q 0 5f
-CLANE_QN lane_q_n 0 5f
-CINV_Q inv_q 0 5f
-CINV_QN inv_q_n 0 5f
-CBUF_Q buf_q 0 5f
-CBUF_QN buf_q_n 0 5f
+* Each output port takes the gate of the lane bench's latch input, whose wire the block's route
+* replaces; block/kd_block.sdc states it as 3 fF
+.subckt port_in in vdd
+XL vdd in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+.ends
+XLANE_Q lane_q vdd port_in
+XLANE_QN lane_q_n vdd port_in
+XINV_Q inv_q vdd port_in
+XINV_QN inv_q_n vdd port_in
+XBUF_Q buf_q vdd port_in
+XBUF_QN buf_q_n vdd port_in
 
 .tran 5p {8*tclk}
 .csparam supply={vdd}

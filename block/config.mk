@@ -32,5 +32,10 @@ export POST_FLOORPLAN_TCL = $(KELDYN)/block/place.tcl
 export IO_CONSTRAINTS = $(KELDYN)/block/io.tcl
 export DONT_BUFFER_PORTS = 1
 
+# The flow repairs hold at the typical corner alone; 0.2 ns of margin there keeps the input latches'
+# hold at both slow corners (-0.158 ns at slow and -40 C without it). block/place.tcl keeps delay cells
+# off the latches' outputs into the keldyn cells
+export HOLD_SLACK_MARGIN = 0.2
+
 # Fill cells alone, since decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -2,11 +2,15 @@
 create_clock -name clk -period 2.0 [get_ports clk]
 set_clock_uncertainty 0.05 [get_clocks clk]
 
-# The data and reset come from outside at a tenth of the period; the outputs are sampled the same way
+# The data and reset come from outside at a tenth of the period. The P outputs hold their difference
+# until CLK falls and are pre-discharged after it, so the stage that takes them decides at the falling
+# edge: their output delay is a tenth of the period before it. Each output port carries the gate of the
+# lane bench's latch input (one sg13_lv_pmos, w = 2 um over two fingers, 2.5 to 2.8 fF over the
+# corners), whose 2 fF of wire the block's own route replaces
 set_input_delay 0.2 -clock clk [get_ports {d[*] rst_n}]
-set_output_delay 0.2 -clock clk [get_ports {lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n}]
+set_output_delay 0.2 -clock clk -clock_fall [get_ports {lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {d[*] rst_n}]
-set_load 0.005 [get_ports {lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n}]
+set_load 0.003 [get_ports {lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n}]
 
 # A DyCML stage evaluates once, so its CMOS inputs hold until the evaluation that they feed has ended:
 # hold_falling in the cells' Liberty, moved to the falling edge after the launch for paths that the

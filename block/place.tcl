@@ -32,14 +32,20 @@ proc put {name x y} {
 put u_nmux0 $x0 [expr {$y0 + 6 * 7.56}]
 put u_pmux [expr {$x0 + 8.64}] [expr {$y0 + 6 * 7.56}]
 put u_nmux1 [expr {$x0 + 18.24}] [expr {$y0 + 6 * 7.56}]
-put u_ninv $x0 [expr {$y0 + 4 * 7.56}]
-put u_pinv0 [expr {$x0 + 5.28}] [expr {$y0 + 4 * 7.56}]
-put u_nbuf $x0 [expr {$y0 + 8 * 7.56}]
-put u_pinv1 [expr {$x0 + 5.28}] [expr {$y0 + 8 * 7.56}]
+# The NORA pairs end where the lane ends, nearest the output pins
+put u_ninv [expr {$x0 + 17.76}] [expr {$y0 + 4 * 7.56}]
+put u_pinv0 [expr {$x0 + 23.04}] [expr {$y0 + 4 * 7.56}]
+put u_nbuf [expr {$x0 + 17.76}] [expr {$y0 + 8 * 7.56}]
+put u_pinv1 [expr {$x0 + 23.04}] [expr {$y0 + 8 * 7.56}]
 
 # No repair or resizing step may put a kit cell on an N-to-P net or a P output; the cells themselves
 # stay free, since clock tree synthesis joins their CLK pins to its buffers
 set_dont_touch [get_nets {np_* lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n}]
+
+# The latches' outputs into the keldyn cells hold at every corner (their hold_falling, moved by the
+# SDC's multicycle, has 0.08 ns or more at fast), while the hold margin of config.mk would put delay
+# cells on them and take 0.6 ns of setup at slow; the flow repairs hold on the input ports' paths only
+set_dont_touch [get_nets {t[*] f[*]}]
 
 # Q and Q_N of one N cell on neighbouring tracks couple: 0.34 fF between np_inv_q and np_inv_q_n in
 # the first route, which let the held output sag 127 mV at slow and -40 C (benches/block.sp). Three
