@@ -749,8 +749,14 @@ that reading and those probes found. Each fix is now in the architecture.
      - Those kit cells are simulated once at both temperatures, and their slow tables are derated by
        that ratio at −40 °C. The ratio is committed as a study, and the timing report states the
        derate.
-     - The block's timing at all four corners, naming the derate and its study. Not built yet
-       (``todo:study:kit_cold_derate``).
+     - ``make kit_cold_derate`` simulates the block's kit cells (the latch, the buffers of the
+       clock tree and the delay cell) from the kit's netlists at ss and 1.08 V at 125 °C and
+       −40 °C, and writes ``lib/kit_cold_derate.csv``: late derates of 1.124 (sg13g2_dllr_1) to
+       1.194 (sg13g2_buf_16), early ones of 0.968 to 0.980, and 0.792 to 0.883 for
+       sg13g2_dlygate4sd3_1, which is faster cold. At 125 °C its delays lie within 0.874 to 0.978
+       of the kit's slow Liberty at each cell's heavier load. ``make block_timing`` applies them
+       with set_timing_derate at slow_1p08V_m40C and names them in its report; slews are not
+       derated. Tests: ``tests/test_kit_cold_derate.py``, ``tests/test_block_timing.py``.
    * - T3
      - The characterisation budget could not hold
      - The characterisation before the change ran 1912 runs for the five cells, 478 at each of the
@@ -790,8 +796,15 @@ that reading and those probes found. Each fix is now in the architecture.
      - Each tolerance is derived from the spread limit and a named sensitivity run, and
        max_capacitance is the whole load. The macro matches its nets by generated, mirrored wiring,
        and the block's misses are listed figures.
-     - The routed-load check of the same issue, with tests just past each tolerance in both
-       orders. Not built yet (``todo:check:routed_load``).
+     - ``make load_sensitivity`` re-measured the sensitivities (``lib/keldyn_load_sensitivity.csv``):
+       0.67 to 0.99 fC per fF between Q and Q_N of the N cells, so tolerances of 0.101 to 0.149 fF,
+       and 0.39 fC per fF between the P multiplexer's drivers at slow and −40 °C (0.27 fC for
+       1 fF), so 0.258 fF there. ``make routed_load`` judges the block's N-to-P nets against them
+       and against max_capacitance as the whole load, with ``tests/test_routed_load.py`` just past
+       and within each limit in both orders. Three of the four N cells of the block miss the Q and
+       Q_N match (0.330 to 0.455 fF) and the P multiplexer's drivers miss at slow and −40 °C
+       (0.514 fF); they are listed in ``signoff/pending``. The load difference of P output pairs
+       (P5) is not judged yet.
 
 With the new corner the rows of ``signoff/keldyn.limits.toml`` were restated. The rows that ran at
 slow_1p08V_125C with ``temp = -40`` now run on slow_1p08V_m40C under the same names:
@@ -895,3 +908,86 @@ the searches on the extracted cells and reading their waveforms.
        stages (issue "P stages that end on shared charge, and the supply charge under mismatch").
      - signoff's arcs check of the P cells' CLK arcs, and the pending row that lists what it still
        finds.
+
+Faults found while routing the block
+------------------------------------
+
+Placing and routing the block of ``block/`` with OpenROAD-flow-scripts (``make block``) and
+simulating its N-then-P paths with its own parasitics (``benches/block.sp``) turned up five faults of
+the cells' abstracts and of the block. Each was found in a run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A pin's own strap blocked pin access
+     - In the review's probe, detailed routing stopped with ``[ERROR DRT-0073] No access point for
+       u_nmux0/S (kd_dyn_mux2_1)``: the LEF wrote the Metal2 strap of S as an obstruction, which left
+       a window of 0.19 µm on Metal2 between it and the CLK strap, too short for a Via1 with its
+       pads; CLK's stub sat under its own strap in the same way.
+     - high
+     - The LEF writer puts every Metal1 and Metal2 shape of a signal net, joined through Via1, into
+       its PIN; only other nets' metal is an obstruction. The supply pins keep their labelled Metal1.
+     - ``tests/test_lef.py``: S, S_N and CLK of kd_dyn_mux2_1 have a via landing in the committed
+       LEF and none in the LEF before the change; a strap joined through Via1 becomes pin. The
+       ``routed`` check (detailed route with no violation, DRC and LVS clean).
+   * - B2
+     - The power grid's via stacks short the cells' Metal2
+     - With the lane under the TopMetal1 strap of the platform's ``pdn.tcl`` at x = 70.46 µm, the
+       stack that joins the strap to the Metal1 rail put a Metal2 pad of 1.84 by 0.29 µm on the VDD
+       rail across the S and S_N straps of both N multiplexers: signoff's LVS of the routed block
+       found 198 nets against 201, the select nets joined to VDD. pdngen does not look at standard
+       cells, and every keldyn cell has Metal2 that crosses a rail (the tap strips under the rails
+       leave no lower layer to cross on); the kit's cells have no Metal2.
+     - high
+     - The block places the keldyn cells between the TopMetal1 straps (``block/place.tcl``), and
+       doc/block.rst tells users to keep every keldyn cell out from under a strap's via stack.
+     - The ``routed`` check's LVS of the block. No check of the project's own finds a keldyn cell
+       under a via stack before LVS does.
+   * - B3
+     - Q and Q_N routed side by side
+     - In the first route np_inv_q and np_inv_q_n ran on neighbouring tracks with 0.341 fF between
+       them, and the held N output at the P input sagged 127 mV at slow and −40 °C, 131 mV at slow
+       and 125 °C, 156 mV at typical and 181 mV at fast (``block_n_held``, the inverter pair).
+     - high
+     - A non-default rule with three times the minimum spacing on Metal2 to Metal5 for every N-to-P
+       net (``block/place.tcl``); the SPEF then holds no coupling between any Q and its Q_N.
+     - ``benches/block.sp`` (``block_n_held``: −39 to −56 mV, a listed miss at fast as
+       ``n_held_real_q_*`` is) and the routed-load check, which reports each pair's coupling.
+   * - B4
+     - The P outputs were routed to far pins
+     - With the output pins where the pin placer put them, buf_q and buf_q_n carried 11.3 and
+       11.7 fF of wire beside the port's load, and the P difference of the buffer path fell to
+       0.194 V at slow and −40 °C, under the 0.20 V of the interface budget. With the pins moved to
+       the right edge but 5 fF on each port, OpenSTA still found 9.0 to 11.5 fF on the P outputs
+       against the P Liberty's 8 fF.
+     - medium
+     - The output pins sit on the right edge level with the rows of their P cells
+       (``block/io.tcl``), the NORA pairs end where the lane ends, and each port carries 3 fF, the
+       gate of the lane bench's latch input without its stand-in wire. The P outputs then carry 2.5
+       to 4.9 fF of wire.
+     - ``block_p_diff`` (0.384 V at slow and −40 °C) and ``make block_timing`` (no max_capacitance
+       violation; max_transition at the P Liberty's 0.06 ns is still passed, a listed miss).
+   * - B5
+     - Hold repair slowed the keldyn inputs
+     - The flow repairs hold at the typical corner alone, which left the input ports' paths into
+       the latches at −0.088 ns at slow and 125 °C and −0.158 ns at slow and −40 °C. A hold margin
+       of 0.2 ns mended them but also put sg13g2_dlygate4sd3_1 cells, 0.5 ns each at slow, between
+       the latches and the keldyn inputs, and setup inside the block fell to −0.34 ns at slow and
+       −40 °C.
+     - medium
+     - The margin stays and the latches' output nets are dont_touch, so that delay cells go only on
+       the input ports' paths. The latch-fed hold of kd_dyn_buf_1 is then a race of the clock tree:
+       −0.057 ns at slow and −40 °C and −0.020 ns at fast, listed in ``signoff/pending``.
+     - ``make block_timing`` at four corners (setup inside the block +0.097 ns or more).
+
+The plan's third review left T2, T4 and T5 to this block. T2 is covered by ``make kit_cold_derate``
+(``lib/kit_cold_derate.csv``) and the derate that ``make block_timing`` names in its report, T5 by
+the routed-load check with tolerances from ``make load_sensitivity``; their rows above name the runs.

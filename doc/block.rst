@@ -1,0 +1,269 @@
+The routed block
+================
+
+``block/`` holds a small block that places and routes every row cell of keldyn beside
+sg13g2_stdcell with OpenROAD-flow-scripts, and ``make block`` runs it into ``build/block/``. It is
+the library's proof that the cells sit on their double-height site, take the platform's power grid,
+route, and pass the kit's DRC and LVS in a real block (signoff's ``routed`` check), and it is the
+template for a user's own design.
+
+The block
+---------
+
+``block/kd_block.v`` is a structural netlist in the two shapes that the library is built for:
+
+* the lane of the multiplexer macro, two kd_dyn_mux2_1 into one kd_dyp_mux2_1;
+* two NORA pairs, kd_dyn_inv_1 into one kd_dyp_inv_1 and kd_dyn_buf_1 into another.
+
+Nine kit latches (sg13g2_dllr_1, transparent while CLK is low) drive every CMOS input with their Q
+and Q_N as the input pair, and the six P outputs leave on ports. The flow adds the clock tree (kit
+buffers), hold cells on the input ports' paths, and fill.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``block/kd_block.v``
+     - the netlist; the N-to-P nets are named ``np_*``
+   * - ``block/config.mk``
+     - the design's settings for OpenROAD-flow-scripts
+   * - ``block/kd_block.sdc``
+     - 500 MHz at every corner, the P outputs captured at the falling edge, the hold multicycle on
+       the keldyn cells' CMOS inputs
+   * - ``block/tracks.tcl``
+     - routing tracks on the technology LEF's pitches (``MAKE_TRACKS``)
+   * - ``block/place.tcl``
+     - places the keldyn cells, keeps kit cells off the N-to-P nets and spaces them apart
+       (``POST_FLOORPLAN_TCL``)
+   * - ``block/io.tcl``
+     - puts the output pins beside the P cells (``IO_CONSTRAINTS``)
+   * - ``block/timing.tcl``
+     - the OpenSTA script of ``make block_timing``
+
+Using keldyn in an OpenROAD-flow-scripts design
+-----------------------------------------------
+
+Build the library's layouts first (``make views`` in this project writes ``build/gds/``). Then, in
+the design's config.mk, with ``KELDYN`` the path of this project:
+
+.. code-block:: make
+
+   export ADDITIONAL_SITES = kd_dh
+   export ADDITIONAL_LEFS = $(KELDYN)/lef/kd_dh_site.lef $(wildcard $(KELDYN)/lef/kd_dy*.lef)
+   export ADDITIONAL_LIBS = $(KELDYN)/lib/keldyn_typ_1p20V_25C.lib $(KELDYN)/lib/keldyn_p_typ_1p20V_25C.lib
+   export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+   export ADDITIONAL_SLOW_LIBS = $(KELDYN)/lib/keldyn_slow_1p08V_125C.lib $(KELDYN)/lib/keldyn_p_slow_1p08V_125C.lib
+   export ADDITIONAL_FAST_LIBS = $(KELDYN)/lib/keldyn_fast_1p32V_m40C.lib $(KELDYN)/lib/keldyn_p_fast_1p32V_m40C.lib
+   export ADDITIONAL_GDS = $(wildcard $(KELDYN)/build/gds/kd_dy*.gds)
+   export MAKE_TRACKS = $(KELDYN)/block/tracks.tcl
+
+``ADDITIONAL_SITES`` makes the rows of the double-height site beside the kit's CoreSite rows; they
+start on the core's origin, every other one flipped, and every keldyn cell has VSS on both outer
+rails and VDD in the middle, so it sits in either. The ihp-sg13g2 platform builds its Liberty list
+from ``ADDITIONAL_TYP_LIBS`` and the slow and fast lists, not from ``ADDITIONAL_LIBS``, as its
+config.mk reads; join them as above (the flow was not run without that line). Read the N and the P
+Liberty of every corner.
+
+``MAKE_TRACKS`` lays Metal1, Metal3 and Metal5 every 0.42 µm in y and Metal2 and Metal4 every
+0.48 µm in x, the technology LEF's pitches, on which every keldyn pin has access points on the
+track grid. The platform's own make_tracks.tcl lays them the other way round (Metal1 every 0.48 µm,
+Metal2 every 0.42 µm); the pin-access check of this project judges the cells on both (below).
+
+Four rules come from the block's runs (doc/design_review.rst, "Faults found while routing the
+block"):
+
+* Keep every keldyn cell out from under a via stack of the power grid. The platform's ``pdn.tcl``
+  joins each TopMetal1 strap (2.2 µm wide every 75.6 µm) to the Metal1 rails with a stack whose
+  Metal2 pad lies across the rail; pdngen does not look at standard cells, and every keldyn cell
+  has Metal2 that crosses its rails, so a cell under a strap is shorted (B2). Place the keldyn
+  cells between the straps, as ``block/place.tcl`` does, or leave the rows under the straps to
+  kit cells. signoff's LVS of the routed block finds such a short.
+* Place each N cell beside the P cell it drives and set its N-to-P nets dont_touch, so that no
+  repair step puts a kit buffer on them (a P input driven by a kit cell is wrong), and give them a
+  wider spacing so that Q and Q_N do not run side by side (B3):
+
+  .. code-block:: tcl
+
+     set_dont_touch [get_nets np_*]
+     create_ndr -name np_apart -spacing {Metal2 0.63 Metal3 0.63 Metal4 0.63 Metal5 0.63}
+     foreach net [get_nets np_*] { assign_ndr -ndr np_apart -net [get_full_name $net] }
+
+* Keep P outputs short: a P stage's difference falls with its load, and the P Liberty's
+  max_capacitance is 8 fF (B4).
+* Constrain the hold of every CMOS input of a keldyn cell with
+  ``set_multicycle_path -hold -1 -rise_from [get_clocks clk] -to [get_pins ...]`` (README, Timing),
+  and keep delay cells off the latch outputs that feed them (B5).
+
+Results
+-------
+
+Figures of the run of ``make block`` at the commit that added this page, on 8 cores (about 80 s of
+flow stages), and of the checks that read it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - From
+   * - Die, core
+     - 160 µm by 160 µm; core 119.52 µm by 117.18 µm
+     - ``block/config.mk``, the floorplan's snapping
+   * - Cell area, utilisation
+     - 1087 µm², 8 % of the core (341 µm² of it keldyn's seven cells)
+     - ``report_design_area`` on ``6_final.odb``
+   * - Wire length
+     - 1596 µm (Metal2 512, Metal3 959, Metal4 123), 292 vias
+     - ``5_2_route.log``
+   * - Detailed route, antennas
+     - no violation
+     - ``5_route_drc.rpt``, ``5_2_route.log``
+   * - DRC and LVS of the block
+     - clean
+     - signoff's ``routed`` check
+   * - Kit cells
+     - 9 sg13g2_dllr_1, 13 clock and fan-out buffers (sg13g2_buf_1 to sg13g2_buf_16),
+       10 sg13g2_dlygate4sd3_1 on the input ports' paths
+     - ``6_final.v``
+
+Timing at four corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make block_timing`` runs OpenSTA once for each corner on ``6_final.v`` and ``6_final.spef`` with
+``block/kd_block.sdc`` and a propagated clock, reading the kit Liberty of the corner and keldyn's N
+and P Liberty of the corner, and writes ``build/block_timing/report.txt``. The kit has no Liberty at
+slow and −40 °C, so there the kit cells take their slow_1p08V_125C tables derated with
+set_timing_derate by the factors of ``lib/kit_cold_derate.csv`` (``make kit_cold_derate``): for
+each cell the largest ratio of its simulated delays at −40 °C and 125 °C for late paths and the
+smallest for early ones, and the latch's setup and hold ratios for its checks. Slews are not
+derated. Slacks in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup inside the block
+     - Hold
+     - Setup at the P pins
+     - Setup at the output ports
+   * - typ_1p20V_25C
+     - +0.404
+     - +0.005
+     - +0.364
+     - −0.228
+   * - slow_1p08V_125C
+     - +0.200
+     - +0.046
+     - +0.069
+     - −0.725
+   * - slow_1p08V_m40C (derated kit cells)
+     - +0.097
+     - −0.057
+     - −0.313
+     - −2.672
+   * - fast_1p32V_m40C
+     - +0.572
+     - −0.020
+     - +0.496
+     - +0.297
+
+The worst setup inside the block is the path from the latch u_lat5 to the select of u_nmux1, and
+the worst hold that of the latch u_lat8 into kd_dyn_buf_1 at the falling edge that opens the
+latch, where the review's multicycle puts it: a race between the clock tree's branches to the latch
+and to the keldyn cell. OpenSTA moves a P output's edge at a port to the kit's thresholds, which the
+P output never reaches (design review C8), so read the P outputs at the P pins; there the lane at
+slow and −40 °C misses by 0.313 ns, because the launch carries 0.4 to 0.5 ns of clock tree and the
+port's capture at the falling edge none. The block bench, on an ideal clock, finds the lane's
+difference 0.384 V before CLK falls at that corner. The P outputs also pass the P Liberty's
+max_transition of 0.06 ns, the top of its slew grid, at every corner but fast. These misses are
+rows of ``signoff/pending`` (``block_timing:*``).
+
+The N-then-P paths with the block's parasitics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/block.sp`` simulates the keldyn cells of the block, extracted, with the RC networks of
+their N-to-P nets and P outputs from the block's SPEF (``make block`` writes them with
+``keldyn/spef.py``), an ideal clock and the lane's stimulus, at every corner. Figures of the
+``signoff run`` at the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Correct
+     - Smallest P difference (V)
+     - P low (V)
+     - Highest N low (V)
+     - Held N level against VDD (V)
+   * - typ_1p20V_25C
+     - all 8 cycles, 3 paths
+     - 0.760
+     - 0.000001
+     - 0.250
+     - −0.047
+   * - slow_1p08V_125C
+     - all
+     - 0.596
+     - 0.000005
+     - 0.233
+     - −0.041
+   * - slow_1p08V_m40C
+     - all
+     - 0.384
+     - 0.000002
+     - 0.224
+     - −0.039
+   * - fast_1p32V_m40C
+     - all
+     - 0.848
+     - 0.000001
+     - 0.269
+     - −0.056
+
+The held level at fast misses the budget's VDD − 0.05 V, as the cells' own held rows do
+(``n_held_real_q_*``); the issue "The held N output, and a datasheet for every 0.1 cell" changes
+the cells for it.
+
+Routed load
+~~~~~~~~~~~
+
+``make routed_load`` reads the SPEF, the routed netlist, each corner's Liberty and the tolerances
+of ``lib/keldyn_load_sensitivity.csv``. The whole load of an N-to-P net is its SPEF capacitance,
+coupling counted to ground, and the fall capacitance of the P input it drives. Figures at slow and
+−40 °C in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - N cell
+     - Q wire, whole load
+     - Q_N wire, whole load
+     - Difference (tolerance)
+     - max_capacitance
+   * - u_nmux0
+     - 1.605, 3.415
+     - 1.274, 3.085
+     - 0.330 (0.145)
+     - 14.874
+   * - u_nmux1
+     - 1.789, 3.599
+     - 1.753, 3.564
+     - 0.035 (0.145)
+     - 14.874
+   * - u_ninv
+     - 0.361, 1.865
+     - 0.777, 2.279
+     - 0.414 (0.130)
+     - 13.435
+   * - u_nbuf
+     - 0.389, 1.893
+     - 0.844, 2.346
+     - 0.453 (0.130)
+     - 13.435
+
+Every net is far within max_capacitance, no kit cell sits on one, and the SPEF holds no coupling
+between any Q and its Q_N. The two N multiplexers that feed u_pmux differ by 0.514 fF (np_m0_q_n
+against np_m1_q) against 0.258 fF at slow and −40 °C. OpenROAD's router does not match two nets to
+a tenth of a femtofarad, so three pairs and the P multiplexer's drivers are listed misses; the macro
+is to match them by mirrored wiring.
