@@ -66,6 +66,7 @@ test: all block
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m keldyn.checks.routed_load --out build/routed_load --pending signoff/pending
 	$(PYTHON) -m keldyn.block_timing --pending signoff/pending
+	$(PYTHON) -m keldyn.checks.pin_access --workers $(WORKERS) --pending signoff/pending
 	signoff run signoff/keldyn.toml
 
 clean:
@@ -101,5 +102,10 @@ kit_cold_derate: $(VENV)/ready
 block_timing: build/block/ready
 	$(PYTHON) -m keldyn.block_timing --pending signoff/pending
 
+# Pin access of every keldyn pin in the routed block and with each cell alone on the block's and the
+# platform's tracks, reports in build/pin_access; a miss that signoff/pending does not list fails
+pin_access: build/block/ready
+	$(PYTHON) -m keldyn.checks.pin_access --workers $(WORKERS) --pending signoff/pending
+
 .PHONY: all views liberty verilog block update test clean study low_mismatch load_sensitivity routed_load \
-	kit_cold_derate block_timing
+	kit_cold_derate block_timing pin_access

@@ -1,1 +1,1 @@
-# Checks of the routed block
+# The project's own checks of the routed block and of the cells' pins
