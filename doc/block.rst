@@ -267,3 +267,87 @@ between any Q and its Q_N. The two N multiplexers that feed u_pmux differ by 0.5
 against np_m1_q) against 0.258 fF at slow and −40 °C. OpenROAD's router does not match two nets to
 a tenth of a femtofarad, so three pairs and the P multiplexer's drivers are listed misses; the macro
 is to match them by mirrored wiring.
+
+Pin access
+~~~~~~~~~~
+
+``make pin_access`` runs OpenROAD's ``pin_access`` (``keldyn/checks/pin_access.tcl``) on every
+signal pin and counts the access points that lie on a track, exact to the database unit: a point
+counts on Metal1 where its y lies on a Metal1 track and on Metal2 where its x lies on a Metal2
+track, and a pin passes with two such points on either layer. It reads the coordinates itself,
+because OpenROAD types a point on the centre line of a narrow pin as on the grid wherever the pin
+lies. It judges the cells in three places: in the routed block (``6_final.odb`` without its signal
+wires and fill) on ``block/tracks.tcl``; each cell alone on ``block/tracks.tcl`` in R0, MX, MY and
+R180; and each cell alone on the platform's make_tracks.tcl at the seven sites and four rows of one
+3.36 µm by 30.24 µm period of that grid in the same four orientations, 112 placements. Each pin
+gets the least count on each layer over its placements and the number of placements that miss. A
+miss that no ``pin_access:`` row of ``signoff/pending`` names fails the check, as does a row under
+which nothing misses. The run below took 60 s on 8 workers and 160 s on two pinned cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pins
+     - Block (M1, M2)
+     - Alone, block tracks (M1, M2, misses)
+     - Alone, platform tracks (M1, M2, misses)
+   * - kd_dyn_inv_1, kd_dyn_buf_1
+     - A, A_N
+     - 2, 4
+     - 2, 4, 0 of 4
+     - 1, 0, 24 of 112
+   * -
+     - CLK; Q, Q_N
+     - 5, 5; 4, 4
+     - same, 0
+     - 3, 0; 2, 0; 0
+   * - kd_dyn_mux2_1
+     - A, A_N; B, B_N
+     - 2, 3; 4, 3
+     - same, 0
+     - 1, 0, 48 of 112; 0, 0, 36 of 112
+   * -
+     - S, S_N; CLK; Q, Q_N
+     - 13, 13; 42, 42; 3, 3
+     - same, 0
+     - 9, 0; 11, 11; 2, 0; 0
+   * - kd_dyp_inv_1
+     - A, A_N, CLK; Q, Q_N
+     - 3, 3; 6, 6
+     - same, 0
+     - 3, 0; 5, 0; 0
+   * - kd_dyp_mux2_1
+     - A, A_N, B, B_N
+     - 2, 4
+     - same, 0
+     - 1, 0, 16 of 112
+   * -
+     - S, S_N; CLK; Q, Q_N
+     - 10, 10; 3, 3; 3, 3
+     - same, 0
+     - 5, 0; 2, 1; 2, 0; 0
+   * - sg13g2_dllr_1 (kit)
+     - D, GATE_N, RESET_B; Q, Q_N
+     - 1, 3; 1, 3; 1, 5; 4, 4; 3, 3
+     - as in the block, 0 (``--kit``)
+     - D 116, GATE_N 160, RESET_B 48 of 224 (``--kit``)
+   * - sg13g2_buf_1 to sg13g2_buf_16 (kit)
+     - A; X
+     - 4 to 6, 5 to 12; 2 to 18, 3 to 18
+     - as in the block, 0 (``--kit``)
+     - A of buf_1, buf_2 and buf_4: 44, 48 and 20 of 224; X of buf_2: 4 (``--kit``)
+   * - sg13g2_dlygate4sd3_1 (kit)
+     - A; X
+     - 1, 7; 6, 6
+     - as in the block, 0 (``--kit``)
+     - 0 of 224 (``--kit``)
+
+On the block's tracks every keldyn pin passes everywhere. On the platform's tracks twelve input
+pins have one access point on a Metal1 track and none on a Metal2 track at some placements (328 of
+3,696 pin placements), as the kit's own inputs do (440 of 3,360, swept on 3.78 µm rows with
+``--kit``, a run of 147 s on 8 workers that ``make test`` leaves out). These misses are the
+``pin_access:platform/*`` rows of ``signoff/pending``: use ``block/tracks.tcl`` as ``MAKE_TRACKS``.
+The planted fault ``pin_off_track`` moves pin A of kd_dyn_inv_1 in its committed LEF half a track
+in x and in y, and the check on the block's tracks must list it; moved half a track in one
+direction only, the pin still passes on the other layer.

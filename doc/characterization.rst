@@ -42,6 +42,18 @@ to 27 % slower there than at 125 °C, so a slow table that held one temperature 
 at the other. Each corner's tables hold its own temperature only, which is the temperature at which
 signoff simulates them again.
 
+The kit's own cells have no Liberty at slow and −40 °C. ``make kit_cold_derate``
+(``keldyn/studies/kit_cold_derate.py``) simulates the kit's transistor netlists of the cells that
+the routed block uses (sg13g2_dllr_1, sg13g2_buf_1 to sg13g2_buf_16 and sg13g2_dlygate4sd3_1) at
+ss and 1.08 V at 125 °C and −40 °C, on the arcs that the block's paths use, at input edges of
+0.0186, 0.0966 and 0.3294 ns and two loads of each cell's own table, and bisects the latch's setup
+and hold. ``lib/kit_cold_derate.csv`` holds every delay and its ratio; at 125 °C the simulated delays
+lie within 0.874 to 0.978 of the kit's slow Liberty at each cell's heavier load. The block's timing
+at slow_1p08V_m40C derates each kit cell's slow_1p08V_125C tables by the largest ratio over its
+arcs for late paths (1.124 for the latch to 1.194 for sg13g2_buf_16) and the smallest for early
+ones (0.968 to 0.980; 0.792 and 0.883 for the delay cell, which is faster cold). Slews are not
+derated. The study takes about 40 s on two workers (doc/block.rst, "Timing at four corners").
+
 Both libraries use the same five input edges, 25, 75, 175, 375 and 750 ps from 0 V to VDD, and
 each gives them as slews at its own thresholds: 0.01, 0.03, 0.07, 0.15 and 0.3 ns in the N library
 and 0.002, 0.006, 0.014, 0.03 and 0.06 ns in the P library. The N tables have loads of 1, 3, 6, 11

@@ -783,9 +783,14 @@ that reading and those probes found. Each fix is now in the architecture.
      - high
      - A pin passes on Metal1 or Metal2. The sweep covers every site offset and row within one
        period of the platform's track grid, in both flips, and the macro gets the same sweep in 0.3.
-     - The pin-access sweep of the issue "The routed block: every row cell placed and routed in
-       OpenROAD beside sg13g2_stdcell, with the pin-access and routed-load checks", whose list is
-       empty or names each miss. Not built yet (``todo:check:pin_access``).
+     - ``make pin_access`` (doc/block.rst, "Pin access"): on ``block/tracks.tcl`` every pin of the
+       five cells has two on-grid points or more in the routed block and alone in R0, MX, MY and
+       R180. On the platform's make_tracks.tcl, over the 112 placements of one period, twelve input
+       pins have one point on a Metal1 track and none on a Metal2 track at 16 to 48 placements
+       each (328 of 3,696), listed as ``pin_access:platform/*`` rows; the kit's inputs miss at 440
+       of 3,360. ``tests/test_pin_access.py`` (two points pass, one fails, one DBU off the grid,
+       worst placement in both orders, missing and garbled reports) and the planted fault
+       ``pin_off_track``. The macro's sweep comes with the macro.
    * - T5
      - The routed-load check had no tolerance
      - ±0.1 fC of spread allows about 0.26 fF between the two N drivers of a P multiplexer (from

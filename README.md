@@ -71,16 +71,32 @@ so that the hold of a path launched by the rising edge is checked against the fa
 ends the evaluation. Leave out `-rise_from` and a latch that is transparent while CLK is low, the
 usual driver, gets a false violation of one clock period.
 
-## Set-up
+## Using the cells in a block
+
+doc/block.rst shows how to add keldyn to an OpenROAD-flow-scripts design: the site
+(`ADDITIONAL_SITES = kd_dh`), the abstracts, Liberty and layouts (`ADDITIONAL_LEFS`,
+`ADDITIONAL_LIBS`, which the ihp-sg13g2 platform reads through `ADDITIONAL_TYP_LIBS` and the slow
+and fast lists, and `ADDITIONAL_GDS`), and the tracks (`MAKE_TRACKS = block/tracks.tcl`, on which
+every pin has two access points on the grid). Keep every keldyn cell out from under a via stack of
+the power grid: the platform's `pdn.tcl` joins its TopMetal1 straps to the rails through a stack
+whose Metal2 pad would short the cells' own Metal2. Place each N cell beside the P cell it drives,
+and set the N-to-P nets dont_touch and apart. `block/` is a routed example of all five cells beside
+kit latches.
+
 
 You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with `venv`, GNU make,
-ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`, which the project needs as a
-tool. Two commands do all the set-up and the checks:
+ngspice, Magic, Netgen, KLayout, OpenROAD with OpenSTA and OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the sign-off command `signoff`, which the project needs as a tool. Two commands do
+all the set-up and the checks:
 
     make          # builds every view under build/: layouts, LEF, extracted netlists, Liberty, Verilog
-    make test     # runs the tests, then signoff run signoff/keldyn.toml
+    make test     # routes the block, runs the tests, the block's checks, then signoff run signoff/keldyn.toml
 
-`make study` runs the C_S sizing study (doc/cs_sizing.rst) on the figures of the last `make test`,
+`make test` routes the block of `block/` (`make block`), then checks its N-to-P nets' loads
+(`make routed_load`), its timing at four corners (`make block_timing`) and the cells' pin access
+(`make pin_access`); each fails on a miss that `signoff/pending` does not list. `make
+load_sensitivity` and `make kit_cold_derate` run the studies behind the routed-load tolerances and
+the kit cells' derate at slow and −40 °C. `make study` runs the C_S sizing study (doc/cs_sizing.rst) on the figures of the last `make test`,
 and `make low_mismatch` the mismatch study behind max_capacitance (lib/keldyn_low_mismatch.csv,
 doc/characterization.rst). `make` characterises the cells at every corner, which takes about 15
 minutes on two cores; `make WORKERS=2` limits the parallel ngspice runs. `make update` copies the
@@ -99,7 +115,9 @@ built yet.
 | cells/ | CDL schematics and Verilog models |
 | lef/ | committed LEF abstracts and the site |
 | lib/ | committed N and P Liberty of each corner, and the load limits behind max_capacitance |
+| keldyn/checks/ | the project's own checks of the routed block: pin access, routed load |
+| block/ | the routed block: netlist, OpenROAD-flow-scripts settings, SDC, placement, tracks |
 | benches/ | ngspice benches that signoff runs at every corner |
 | signoff/ | sign-off configuration, specification and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | template, characterisation, design review, risks and milestones |
+| doc/ | template, characterisation, the routed block, design review, risks and milestones |
