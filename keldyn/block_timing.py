@@ -9,6 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
+from keldyn.characterize import corners as corner_table
 from keldyn.characterize import spice
 from keldyn.checks import pending
 from keldyn.studies import kit_cold_derate
@@ -32,16 +33,10 @@ class BlockTimingError(RuntimeError):
 
 def corners(limits="signoff/keldyn.limits.toml"):
     """Every corner of the limits file with its keldyn Liberty files."""
-    with open(limits, "rb") as handle:
-        entries = tomllib.load(handle).get("corner", [])
-    found = {}
-    for entry in entries:
-        if not isinstance(entry.get("name"), str) or not isinstance(entry.get("lib"), list) or not entry["lib"]:
-            raise BlockTimingError(f"{limits}: every corner needs a name and its lib files")
-        found[entry["name"]] = [Path(path) for path in entry["lib"]]
-    if not found:
-        raise BlockTimingError(f"{limits}: no corners")
-    return found
+    try:
+        return corner_table.libraries(limits)
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise BlockTimingError(str(error)) from error
 
 
 def kit_cells(netlist):
@@ -370,13 +365,7 @@ def main(arguments):
     # A failure that a pending row lists is printed and kept; any other fails, as does a row with none
     failed = [(f"{name}/{item}", text) for name, result in results.items()
               for item, text in failures(result["summary"])]
-    unlisted, known, stale = pending.judge(failed, listed)
-    for key, text in known:
-        print(f"block_timing: listed miss {key}: {text}")
-    for key, text in unlisted:
-        print(f"block_timing: {key} fails: {text}")
-    for row in stale:
-        print(f"block_timing: stale row: nothing fails under block_timing:{row} in {options.pending}: remove it")
+    unlisted, _, stale = pending.report("block_timing", failed, listed, options.pending)
     return 1 if unlisted or stale else 0
 
 

@@ -299,6 +299,27 @@ def test_missing_or_unparsable_limits_file_fails(tmp_path):
         corners.load(tmp_path / "empty.toml")
 
 
+def test_corner_libraries_are_read_and_checked(tmp_path):
+    path = write_limits(tmp_path / "good.toml", CORNER | {"lib": '["lib/a.lib", "lib/b.lib"]'})
+    assert corners.libraries(path) == {"slow_1p08V_m40C": [Path("lib/a.lib"), Path("lib/b.lib")]}
+    for lib in ('[]', '"lib/a.lib"', None):
+        entry = {key: value for key, value in (CORNER | {"lib": lib}).items() if value is not None}
+        with pytest.raises(ValueError, match="needs a name and its lib files"):
+            corners.libraries(write_limits(tmp_path / "bad.toml", entry))
+    (tmp_path / "empty.toml").write_text("kind = \"cells\"\n")
+    with pytest.raises(ValueError, match="no corners"):
+        corners.libraries(tmp_path / "empty.toml")
+
+
+def test_corner_selection_keeps_the_file_order():
+    every = list(CORNERS.values())
+    names = [corner.name for corner in every]
+    assert [corner.name for corner in corners.select(every, names[::-1][:2])] == names[2:]
+    assert corners.select(every, []) == every
+    with pytest.raises(ValueError, match="unknown corner nokit"):
+        corners.select(every, ["nokit"])
+
+
 # The worse of several values, in either order
 
 def test_cells_pass_through_one_corner():

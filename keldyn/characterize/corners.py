@@ -55,3 +55,28 @@ def load(path=LIMITS):
     if len(set(names)) != len(names):
         raise ValueError(f"{path}: a corner is named twice")
     return corners
+
+
+def libraries(path=LIMITS):
+    """The Liberty files of every corner of the limits file, {name: [paths]} in the file's order."""
+    with open(path, "rb") as handle:
+        entries = tomllib.load(handle).get("corner", [])
+    found = {}
+    for entry in entries:
+        files = entry.get("lib")
+        if not isinstance(entry.get("name"), str) or not isinstance(files, list) or not files:
+            raise ValueError(f"{path}: every corner needs a name and its lib files")
+        found[entry["name"]] = [Path(file) for file in files]
+    if not found:
+        raise ValueError(f"{path}: no corners")
+    return found
+
+
+def select(corners, names):
+    """The corners named, in the file's order, or all of them when no name is given."""
+    if not names:
+        return list(corners)
+    unknown = set(names) - {corner.name for corner in corners}
+    if unknown:
+        raise ValueError(f"unknown corner {', '.join(sorted(unknown))}")
+    return [corner for corner in corners if corner.name in names]

@@ -28,3 +28,17 @@ def judge(misses, listed):
     known = [miss for miss in misses if miss not in unlisted]
     stale = [row for row in listed if not any(fnmatch.fnmatchcase(key, row) for key, _ in misses)]
     return unlisted, known, stale
+
+
+def report(check, misses, listed, listing):
+    """Judges the misses of a check against its rows and prints each: listed, unlisted, and the rows
+    with no miss under them. Returns what judge returns."""
+    unlisted, known, stale = judge(misses, listed)
+    for key, text in known:
+        print(f"listed miss: {text} (key {key})")
+    for key, text in unlisted:
+        print(f"miss: {text} (key {key})")
+    for row in stale:
+        print(f"stale row: nothing misses under {check}:{row} in {listing}: remove it")
+    print(f"{check}: {len(unlisted)} misses, {len(known)} listed misses, {len(stale)} stale rows")
+    return unlisted, known, stale

@@ -429,17 +429,10 @@ def main(arguments):
     print(f"pin_access: access points on tracks, the least over each pin's placements, and the placements "
           f"with fewer than {NEEDED} on both layers")
     print(table(ours, sections))
-    unlisted, known, stale = pending.judge(found, listed)
-    for key, text in known:
-        print(f"listed miss: {text} (key {key})")
-    for key, text in unlisted:
-        print(f"miss: {text} (key {key})")
-    for row in stale:
-        print(f"stale row: nothing misses under pin_access:{row} in {options.pending}: remove it")
     if any(cell not in ours for figures in sections.values() for cell, _ in figures):
         print(f"pin_access: the kit's cells, shown for comparison, miss at {kit_misses} placements")
-    print(f"pin_access: {len(unlisted)} misses, {len(known)} listed misses, {len(stale)} stale rows "
-          f"in {time.monotonic() - start:.0f} s")
+    unlisted, _, stale = pending.report("pin_access", found, listed, options.pending)
+    print(f"pin_access: done in {time.monotonic() - start:.0f} s")
     return 1 if unlisted or stale else 0
 
 

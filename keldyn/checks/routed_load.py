@@ -12,6 +12,7 @@ from pathlib import Path
 
 from keldyn import spef
 from keldyn.checks import pending
+from keldyn.characterize import corners as corner_table
 from keldyn.characterize.cells import CELLS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -247,21 +248,11 @@ def capacitance(cells, cell, pin, attribute):
 
 def read_corners(path):
     """(name, Liberty paths) of each corner of the limits file."""
-    path = Path(path)
     try:
-        with open(path, "rb") as handle:
-            entries = tomllib.load(handle).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{path}: {error}") from error
-    corners = []
-    for entry in entries:
-        libraries = entry.get("lib")
-        if not isinstance(entry.get("name"), str) or not isinstance(libraries, list) or not libraries:
-            raise InputError(f"{path}: a corner without a name or Liberty files")
-        corners.append((entry["name"], [ROOT / library for library in libraries]))
-    if not corners:
-        raise InputError(f"{path}: no corners")
-    return corners
+        table = corner_table.libraries(path)
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise InputError(str(error)) from error
+    return [(name, [ROOT / library for library in libraries]) for name, libraries in table.items()]
 
 
 def read_tolerances(path):
@@ -508,14 +499,7 @@ def main(arguments):
             writer.writerows(made)
         print(f"wrote {out / 'routed_load.csv'}")
     # A miss that a pending row lists is printed and kept; any other fails, as does a row with no miss
-    unlisted, known, stale = pending.judge(misses, listed)
-    for key, text in known:
-        print(f"listed miss: {text} (key {key})")
-    for key, text in unlisted:
-        print(f"miss: {text} (key {key})")
-    for row in stale:
-        print(f"stale row: nothing misses under routed_load:{row} in {options.pending}: remove it")
-    print(f"routed_load: {len(unlisted)} misses, {len(known)} listed misses, {len(stale)} stale rows")
+    unlisted, _, stale = pending.report("routed_load", misses, listed, options.pending)
     return 1 if unlisted or stale else 0
 
 
