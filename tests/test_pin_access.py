@@ -1,6 +1,5 @@
 # Pin access check
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -148,24 +147,18 @@ def test_a_sweep_that_lacks_a_placement_fails():
 
 # OpenROAD
 
-needs_openroad = pytest.mark.skipif(not shutil.which("openroad"), reason="needs OpenROAD")
-
-
-@needs_openroad
 def test_openroad_that_fails_is_a_failure(tmp_path):
     job = pin_access.Job("broken", "neither", ())
     with pytest.raises(CheckError, match="exited with 1"):
         pin_access.run(job, tmp_path, 60)
 
 
-@needs_openroad
 def test_openroad_that_overruns_is_a_failure(tmp_path):
     job = pin_access.Job("slow", "sweep", ())
     with pytest.raises(CheckError, match="did not finish"):
         pin_access.run(job, tmp_path, 0.01)
 
 
-@needs_openroad
 def test_one_cell_alone_on_the_block_tracks(tmp_path, capsys):
     assert pin_access.main(["--tracks", "block", "--no-block", "--cells", "kd_dyp_inv_1",
                             "--folder", str(tmp_path)]) == 0
