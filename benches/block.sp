@@ -102,18 +102,22 @@ while k < 8
     let correct = 0
   end
 
-  * The N outputs where the P inputs see them: the discharged one of each pair, and the held one
+  * The N outputs where the P inputs see them: the discharged one of each pair at the end of
+  * evaluation, and the held one at its lowest from the rising CLK edge on
+  let t_rise = k * period + period / 2
   let pins = 0
   foreach pin u_pmux__A u_pmux__A_N u_pmux__B u_pmux__B_N u_pinv0__A u_pinv0__A_N u_pinv1__A u_pinv1__A_N
     meas tran n_v FIND v($pin) AT=$&t_eval
+    meas tran n_min MIN v($pin) FROM=$&t_rise TO=$&t_eval
     if pins % 2 = 0
       let first = n_v
+      let first_min = n_min
     else
       let low = first
-      let high = n_v
+      let high = n_min
       if n_v lt first
         let low = n_v
-        let high = first
+        let high = first_min
       end
       if low gt n_low
         let n_low = low

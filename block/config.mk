@@ -37,5 +37,10 @@ export DONT_BUFFER_PORTS = 1
 # off the latches' outputs into the keldyn cells
 export HOLD_SLACK_MARGIN = 0.2
 
+# The clock tree stays as built: no timing repair right after it, and its nets dont_touch before the
+# repair at global routing (block/clock.tcl)
+export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_GLOBAL_ROUTE_TCL = $(KELDYN)/block/clock.tcl
+
 # Fill cells alone, since decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -42,9 +42,9 @@ put u_pinv1 [expr {$x0 + 23.04}] [expr {$y0 + 8 * 7.56}]
 # stay free, since clock tree synthesis joins their CLK pins to its buffers
 set_dont_touch [get_nets {np_* lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n}]
 
-# The latches' outputs into the keldyn cells hold at every corner (their hold_falling, moved by the
-# SDC's multicycle, has 0.08 ns or more at fast), while the hold margin of config.mk would put delay
-# cells on them and take 0.6 ns of setup at slow; the flow repairs hold on the input ports' paths only
+# The hold margin of config.mk would put delay cells on the latches' outputs into the keldyn cells and
+# take 0.6 ns of setup at slow; the latch-fed hold of those inputs is the clock tree's (design review
+# B5 and B6), and the flow repairs hold on the input ports' paths only
 set_dont_touch [get_nets {t[*] f[*]}]
 
 # Q and Q_N of one N cell on neighbouring tracks couple: 0.34 fF between np_inv_q and np_inv_q_n in

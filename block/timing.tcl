@@ -52,6 +52,11 @@ puts "== internal setup"
 report_checks -path_delay max -to [concat $cmos_inputs [all_registers -data_pins]] -format full_clock_expanded \
   -digits 4
 
+# Hold inside the block, to the latches' data and reset pins and the keldyn CMOS inputs
+puts "== internal hold"
+report_checks -path_delay min -to [concat $cmos_inputs [all_registers -data_pins] [all_registers -async_pins]] \
+  -format full_clock_expanded -digits 4
+
 # Hold of the keldyn CMOS inputs that the latches drive: it must stay at the falling edge that opens the latch
 puts "== latch hold"
 report_checks -path_delay min -through [get_pins u_lat*/Q*] -to $cmos_inputs -format full_clock_expanded -digits 4

@@ -70,8 +70,8 @@ Liberty of every corner.
 track grid. The platform's own make_tracks.tcl lays them the other way round (Metal1 every 0.48 µm,
 Metal2 every 0.42 µm); the pin-access check of this project judges the cells on both (below).
 
-Four rules come from the block's runs (doc/design_review.rst, "Faults found while routing the
-block"):
+Six rules come from the block's runs and its review (doc/design_review.rst, "Faults found while
+routing the block" and "Review of the routed block"):
 
 * Keep every keldyn cell out from under a via stack of the power grid. The platform's ``pdn.tcl``
   joins each TopMetal1 strap (2.2 µm wide every 75.6 µm) to the Metal1 rails with a stack whose
@@ -94,11 +94,18 @@ block"):
 * Constrain the hold of every CMOS input of a keldyn cell with
   ``set_multicycle_path -hold -1 -rise_from [get_clocks clk] -to [get_pins ...]`` (README, Timing),
   and keep delay cells off the latch outputs that feed them (B5).
+* Keep the clock tree as clock tree synthesis built it. The keldyn cells' CLK arcs are combinational,
+  so the repair steps see a path from the clock through a P cell to a port as a data path and put
+  buffers on the cells' clock nets (B6): skip the repair right after clock tree synthesis
+  (``SKIP_CTS_REPAIR_TIMING = 1``) and set every clock net dont_touch before global routing, as
+  ``block/clock.tcl`` does.
+* Refer the P outputs' output delay to the P cell's clock pin (``-reference_pin``), so that the
+  capture carries the same clock tree as the launch (B7).
 
 Results
 -------
 
-Figures of the run of ``make block`` at the commit that added this page, on 8 cores (about 80 s of
+Figures of the run of ``make block`` at the commit that added this page, on 8 cores (about 100 s of
 flow stages), and of the checks that read it.
 
 .. list-table::
@@ -111,10 +118,10 @@ flow stages), and of the checks that read it.
      - 160 µm by 160 µm; core 119.52 µm by 117.18 µm
      - ``block/config.mk``, the floorplan's snapping
    * - Cell area, utilisation
-     - 1087 µm², 8 % of the core (341 µm² of it keldyn's seven cells)
+     - 1049 µm², 7 % of the core (341 µm² of it keldyn's seven cells)
      - ``report_design_area`` on ``6_final.odb``
    * - Wire length
-     - 1596 µm (Metal2 512, Metal3 959, Metal4 123), 292 vias
+     - 1547 µm (Metal2 457, Metal3 917, Metal4 150, Metal5 21), 278 vias
      - ``5_2_route.log``
    * - Detailed route, antennas
      - no violation
@@ -123,8 +130,8 @@ flow stages), and of the checks that read it.
      - clean
      - signoff's ``routed`` check
    * - Kit cells
-     - 9 sg13g2_dllr_1, 13 clock and fan-out buffers (sg13g2_buf_1 to sg13g2_buf_16),
-       10 sg13g2_dlygate4sd3_1 on the input ports' paths
+     - 9 sg13g2_dllr_1, 10 clock buffers (sg13g2_buf_1 to sg13g2_buf_16), 10 sg13g2_dlygate4sd3_1
+       on the input ports' paths
      - ``6_final.v``
 
 Timing at four corners
@@ -137,55 +144,60 @@ slow and −40 °C, so there the kit cells take their slow_1p08V_125C tables der
 set_timing_derate by the factors of ``lib/kit_cold_derate.csv`` (``make kit_cold_derate``): for
 each cell the largest ratio of its simulated delays at −40 °C and 125 °C for late paths and the
 smallest for early ones, and the latch's setup and hold ratios for its checks. Slews are not
-derated. Slacks in ns:
+derated. The check judges setup and hold inside the block (to the latches' data and reset pins and
+the keldyn cells' CMOS inputs), each output's setup and hold at the P pin that drives it, where the
+latch-fed hold lands, and the design rules. Slacks in ns:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Setup inside the block
-     - Hold
-     - Setup at the P pins
-     - Setup at the output ports
+     - Setup inside
+     - Hold inside
+     - Output setup at the P pins
+     - Output hold at the P pins
    * - typ_1p20V_25C
-     - +0.404
-     - +0.005
-     - +0.364
-     - −0.228
-   * - slow_1p08V_125C
-     - +0.200
-     - +0.046
-     - +0.069
-     - −0.725
-   * - slow_1p08V_m40C (derated kit cells)
-     - +0.097
-     - −0.057
-     - −0.313
-     - −2.672
-   * - fast_1p32V_m40C
-     - +0.572
-     - −0.020
+     - +0.405
+     - +0.173
      - +0.496
-     - +0.297
+     - +0.079
+   * - slow_1p08V_125C
+     - +0.201
+     - +0.313
+     - +0.298
+     - +0.161
+   * - slow_1p08V_m40C (derated kit cells)
+     - +0.100
+     - +0.131
+     - −0.023
+     - +0.140
+   * - fast_1p32V_m40C
+     - +0.573
+     - +0.093
+     - +0.622
+     - +0.038
 
-The worst setup inside the block is the path from the latch u_lat5 to the select of u_nmux1, and
-the worst hold that of the latch u_lat8 into kd_dyn_buf_1 at the falling edge that opens the
-latch, where the review's multicycle puts it: a race between the clock tree's branches to the latch
-and to the keldyn cell. OpenSTA moves a P output's edge at a port to the kit's thresholds, which the
-P output never reaches (design review C8), so read the P outputs at the P pins; there the lane at
-slow and −40 °C misses by 0.313 ns, because the launch carries 0.4 to 0.5 ns of clock tree and the
-port's capture at the falling edge none. The block bench, on an ideal clock, finds the lane's
-difference 0.384 V before CLK falls at that corner. The P outputs also pass the P Liberty's
-max_transition of 0.06 ns, the top of its slew grid, at every corner but fast. These misses are
-rows of ``signoff/pending`` (``block_timing:*``).
+The worst setup inside the block is the path from the latch u_lat5 to the select of u_nmux1; the
+worst hold inside is the latch u_lat8 into kd_dyn_buf_1 at the falling edge that opens the latch,
+where the review's multicycle puts it, except at slow and −40 °C, where it is the reset's removal
+at u_lat8. The outputs are referred to their P cell's clock pin (``-reference_pin``), a tenth of
+the period before the falling edge for setup and 0 ns after it for hold, until the decision time of
+kd_dr2cmos_1 is known. At the output ports themselves OpenSTA moves a P output's edge to the kit's
+thresholds, which the P output never reaches (design review C8), so the report gives those figures
+(down to −2.229 ns of setup at slow and −40 °C) but the check reads the P pins. There the lane's Q_N
+at slow and −40 °C misses setup by 0.023 ns, the P multiplexer's slowest data arc (K4); the block
+bench, on an ideal clock, finds the lane's difference 0.406 V before CLK falls at that corner. The
+P outputs also pass the P Liberty's max_transition of 0.06 ns, the top of its slew grid, at every
+corner but fast. These misses are rows of ``signoff/pending`` (``block_timing:*``).
 
 The N-then-P paths with the block's parasitics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/block.sp`` simulates the keldyn cells of the block, extracted, with the RC networks of
 their N-to-P nets and P outputs from the block's SPEF (``make block`` writes them with
-``keldyn/spef.py``), an ideal clock and the lane's stimulus, at every corner. Figures of the
-``signoff run`` at the same commit:
+``keldyn/spef.py``), an ideal clock, the gate of the lane's latch input on each port and the lane's
+stimulus, at every corner. The held N level is the lowest of the output that does not evaluate
+over each evaluation. Figures of ``signoff sim signoff/keldyn.toml block`` on the same block:
 
 .. list-table::
    :header-rows: 1
@@ -198,32 +210,34 @@ their N-to-P nets and P outputs from the block's SPEF (``make block`` writes the
      - Held N level against VDD (V)
    * - typ_1p20V_25C
      - all 8 cycles, 3 paths
-     - 0.760
+     - 0.794
      - 0.000001
-     - 0.250
-     - −0.047
+     - 0.249
+     - −0.050
    * - slow_1p08V_125C
      - all
-     - 0.596
+     - 0.628
      - 0.000005
-     - 0.233
-     - −0.041
+     - 0.231
+     - −0.043
    * - slow_1p08V_m40C
      - all
-     - 0.384
+     - 0.406
      - 0.000002
-     - 0.224
+     - 0.222
      - −0.039
    * - fast_1p32V_m40C
      - all
-     - 0.848
+     - 0.881
      - 0.000001
-     - 0.269
-     - −0.056
+     - 0.267
+     - −0.060
 
-The held level at fast misses the budget's VDD − 0.05 V, as the cells' own held rows do
-(``n_held_real_q_*``); the issue "The held N output, and a datasheet for every 0.1 cell" changes
-the cells for it.
+The held level at typical (−0.0504 V) and fast misses the budget's VDD − 0.05 V, as the cells' own
+held rows do (``n_held_real_q_*``); the issue "The held N output, and a datasheet for every 0.1
+cell" changes the cells for it. The clock tree's skew between the cells is not in this bench: the
+review of the block ran it with each cell clocked at its routed arrival at slow and −40 °C on the
+first clock tree (``tests/cases/review/block_clock_skew.sp``), and every row still passed.
 
 Routed load
 ~~~~~~~~~~~
@@ -242,31 +256,31 @@ coupling counted to ground, and the fall capacitance of the P input it drives. F
      - Difference (tolerance)
      - max_capacitance
    * - u_nmux0
-     - 1.605, 3.415
-     - 1.274, 3.085
-     - 0.330 (0.145)
+     - 1.582, 3.393
+     - 1.214, 3.026
+     - 0.367 (0.145)
      - 14.874
    * - u_nmux1
-     - 1.789, 3.599
-     - 1.753, 3.564
-     - 0.035 (0.145)
+     - 1.650, 3.461
+     - 1.451, 3.263
+     - 0.198 (0.145)
      - 14.874
    * - u_ninv
-     - 0.361, 1.865
-     - 0.777, 2.279
-     - 0.414 (0.130)
+     - 0.435, 1.939
+     - 0.835, 2.337
+     - 0.398 (0.130)
      - 13.435
    * - u_nbuf
-     - 0.389, 1.893
-     - 0.844, 2.346
-     - 0.453 (0.130)
+     - 0.522, 2.026
+     - 0.803, 2.304
+     - 0.279 (0.130)
      - 13.435
 
 Every net is far within max_capacitance, no kit cell sits on one, and the SPEF holds no coupling
-between any Q and its Q_N. The two N multiplexers that feed u_pmux differ by 0.514 fF (np_m0_q_n
+between any Q and its Q_N. The two N multiplexers that feed u_pmux differ by 0.435 fF (np_m0_q_n
 against np_m1_q) against 0.258 fF at slow and −40 °C. OpenROAD's router does not match two nets to
-a tenth of a femtofarad, so three pairs and the P multiplexer's drivers are listed misses; the macro
-is to match them by mirrored wiring.
+a tenth of a femtofarad, so the four pairs and the P multiplexer's drivers are listed misses; the
+macro is to match them by mirrored wiring.
 
 Pin access
 ~~~~~~~~~~

@@ -996,3 +996,86 @@ the cells' abstracts and of the block. Each was found in a run named in its row.
 The plan's third review left T2, T4 and T5 to this block. T2 is covered by ``make kit_cold_derate``
 (``lib/kit_cold_derate.csv``) and the derate that ``make block_timing`` names in its report, T5 by
 the routed-load check with tolerances from ``make load_sensitivity``; their rows above name the runs.
+
+Review of the routed block
+--------------------------
+
+A fresh reviewer, given the requirements, the plan and the change that added the block and its
+checks, hunted for faults in it with the routed results of the block as it then was (the clock
+tree repaired by the flow, the output delays referred to the ideal clock). Its cases are in
+``tests/cases/review/`` under names that start with ``block_``; they read that first route, so
+they are records of the findings, not tests that CI runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B6
+     - The flow buffered the keldyn cells' clock nets
+     - The timing repair that follows clock tree synthesis chased the port setup of lane_q, which
+       is OpenSTA's edge moved to the kit's thresholds (C8), and put sg13g2_buf_1 and sg13g2_buf_8
+       cells on the clock nets of u_nbuf, u_pinv1, u_ninv and u_pinv0: the keldyn CLK arcs are
+       combinational, so their clock pins are not clock sinks to the repair. u_nbuf's clock then
+       came after u_lat8's and after the P cell it drives, and its latch-fed hold failed
+       (−0.057 ns at slow and −40 °C, −0.020 ns at fast). With the four CLK pins on the clock
+       tree's leaf nets (``block_clock_rebuffer.tcl``) the hold was +0.280 and +0.101 ns.
+     - high
+     - ``SKIP_CTS_REPAIR_TIMING = 1`` and every clock net dont_touch before global routing
+       (``block/clock.tcl``), whose repair then puts hold cells on the input ports' paths only.
+       Clock-edge arcs (``todo:view:clock_edge_arcs``) would make the CLK pins clock sinks.
+     - ``make block_timing``: hold inside the block +0.093 ns or more at every corner, the
+       latch-fed hold at the falling edge that opens the latch.
+   * - B7
+     - The output delay hid the race with the P pre-discharge
+     - One ``set_output_delay 0.2`` on the ideal clock also set a hold requirement of −0.2 ns,
+       while the launch carried 0.4 to 0.5 ns of clock tree. A receiver needing 0 ns of hold on the
+       P cell's own clock arrival (``block_output_hold.tcl``) failed at all six ports, −0.089 to
+       −0.127 ns at typical and fast at the ports, and the P pin kept +0.084 ns at fast.
+     - medium
+     - Each output's delay is referred to its P cell's CLK pin, ``-max 0.2`` for setup and
+       ``-min 0.0`` for hold, and the check judges outputs at the P pins; the decision time of
+       kd_dr2cmos_1 replaces the 0 ns once that cell is built (``todo:spec:decision_window``).
+     - ``make block_timing``: output hold at the P pins +0.038 ns or more at every corner; output
+       setup at the P pins, with the lane's Q_N at slow and −40 °C a listed miss (−0.023 ns).
+   * - B8
+     - The block bench's ideal clock hides the skew between an N cell and its P cell
+     - ``block_clock_skew.tcl`` found u_nbuf clocked 0.061 to 0.177 ns after u_pinv1, the P cell it
+       drives, on the first clock tree; ``block_clock_skew.sp``, the block bench with each cell
+       clocked at its routed arrival at slow and −40 °C, lowered the buffer path's P difference
+       from 0.632 to 0.540 V. Every row still passed.
+     - low
+     - Not changed: the clock tree is now as clock tree synthesis built it (B6), and the bench
+       keeps the ideal clock, which doc/block.rst states.
+     - ``benches/block.sp`` on an ideal clock; the skew itself is not judged by any row.
+   * - B9
+     - The held N level was read at the end of evaluation only
+     - Plan finding T1 judges the held level at its lowest over evaluation; ``block_held_min.sp``
+       read both on the first route and found them within 0.1 mV (−47.44 against −47.54 mV at
+       typical), so no verdict changed, but a remedy such as the rejected keeper would pass unseen.
+     - low
+     - ``benches/block.sp`` reads the held output at its lowest from the rising CLK edge to 10 ps
+       before the falling one.
+     - ``block_n_held`` at every corner (−0.0504 V at typical and −0.0597 V at fast, listed).
+   * - B10
+     - Two comments of the change were out of date
+     - ``block/place.tcl`` gave the latch-fed hold as 0.08 ns or more at fast, and the block
+       bench's comment in ``signoff/keldyn.limits.toml`` spoke of 5 fF on the ports.
+     - low
+     - Both restated.
+     - Reading.
+
+The reviewer also found sound: the figures of doc/block.rst at the time, which it reproduced; the
+bench's stimulus and the sense it expects on each path; the power-grid rule (the VDD via stacks
+overlap u_nmux0's Metal2 wherever its left edge is between x = 66.24 and 72.0 µm; the VSS straps
+overlap nothing today, because no keldyn Metal2 crosses a VSS rail, which the rule then relies on);
+the tracks and rows; the Liberty lists; the hold multicycle; and the derate's mechanics. It did not
+run the pin-access check against planted cases, probe ``keldyn/lef.py``, ``keldyn/spef.py`` or
+``keldyn/checks/pending.py`` with garbled input, or rerun the load sensitivity, and noted that each
+routed-load tolerance ignores the spread already present with equal loads (0.022 fC for the P
+multiplexer at slow and −40 °C).

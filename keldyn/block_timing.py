@@ -18,7 +18,8 @@ RESULTS = Path("build/block/results/ihp-sg13g2/kd_block/base")
 SCRIPT = Path("block/timing.tcl")
 SDC = Path("block/kd_block.sdc")
 WORK = Path("build/block_timing")
-SECTIONS = ("setup", "hold", "internal setup", "latch hold", "outputs", "endpoints", "rules", "end")
+SECTIONS = ("setup", "hold", "internal setup", "internal hold", "latch hold", "outputs", "endpoints", "rules",
+            "end")
 
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
 CLOCK_EDGE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+clock (\S+) \((rise|fall) edge\)\s*$")
@@ -235,6 +236,7 @@ def summary(text, period, where="sta report"):
         "setup": worst(setup, f"{where}: setup"),
         "hold": worst(hold, f"{where}: hold"),
         "internal_setup": worst(paths(parts["internal setup"], f"{where}: internal setup"), f"{where}: internal setup"),
+        "internal_hold": worst(paths(parts["internal hold"], f"{where}: internal hold"), f"{where}: internal hold"),
         "latch": latch,
         "latch_edges": edges,
         "latch_lands": lands,
@@ -280,6 +282,7 @@ def report(results, factors, study, sdc):
         lines += [f"{name}",
                   f"  worst setup: {path_text(figures['setup'])}",
                   f"  worst setup inside the block: {path_text(figures['internal_setup'])}",
+                  f"  worst hold inside the block: {path_text(figures['internal_hold'])}",
                   f"  worst hold: {path_text(figures['hold'])}",
                   f"  latch-fed keldyn input hold: {path_text(figures['latch'])}, launch and check at "
                   f"{', '.join(f'{edge} {at:g} ns' for edge, at in figures['latch_edges'])}"
@@ -300,11 +303,21 @@ def report(results, factors, study, sdc):
 
 
 def failures(summary_):
-    """What fails at one corner, as (item, text): setup, hold, latch_edge or a design rule's kind."""
+    """What fails at one corner, as (item, text): setup and hold inside the block, each output's setup
+    and hold at the P pin that drives it (OpenSTA moves a P output's edge at a port to thresholds that
+    the P output never reaches), the latch-fed hold's edge, and each design rule."""
     found = []
     for kind in ("setup", "hold"):
-        if summary_[kind]["slack"] < 0:
-            found.append((kind, f"{kind} {path_text(summary_[kind])}"))
+        path = summary_[f"internal_{kind}"]
+        if path["slack"] < 0:
+            found.append((kind, f"{kind} {path_text(path)}"))
+    for port, checks in sorted(summary_["outputs"].items()):
+        for kind, name in (("max", "setup"), ("min", "hold")):
+            pin = checks.get(kind, {}).get("pin")
+            if pin is None:
+                found.append((f"output_{name}", f"output {port} has no {name} path through a P pin"))
+            elif pin["slack"] < 0:
+                found.append((f"output_{name}", f"output {port} {name} {pin['slack']:+.3f} ns at {pin['pin']}"))
     if not summary_["latch_lands"]:
         found.append(("latch_edge", "the latch-fed hold check is not at the falling edge that opens the latch"))
     found += [(kind.replace(" ", "_"), f"{kind} on {len(pins)} pins") for kind, pins in summary_["rules"].items() if pins]

@@ -94,7 +94,7 @@ def report(latch=LATCH_PATH, rules=RULES):
     return "\n".join([
         "derate sg13g2_buf_1 early 0.9730 late 1.1891 setup  hold ",
         "== setup", OUTPUT_PATH, "== hold", latch, "== internal setup", latch.replace("Path Type: min", "Path Type: max"),
-        "== latch hold", latch, "== outputs lane_q", OUTPUT_PATH, OUTPUT_PATH.replace("max", "min"),
+        "== internal hold", latch, "== latch hold", latch, "== outputs lane_q", OUTPUT_PATH, OUTPUT_PATH.replace("max", "min"),
         "== endpoints", "== rules", rules, "== end", ""])
 
 
@@ -141,7 +141,15 @@ def test_summary_of_a_hand_written_report():
                                 "max capacitance": [{"pin": "u_pinv0/Q_N", "limit": 0.008, "value": 0.0115}]}
     failed = block_timing.failures(figures)
     print(failed)
-    assert len(failed) == 3
+    # The port's -0.30 ns of setup is OpenSTA's edge moved to the port's thresholds; at u_pmux/Q the
+    # output has +0.60 ns (1.75 - 1.15) and passes. The case's min path is the max path relabelled, so
+    # its hold at u_pmux/Q is 1.15 - 1.75 = -0.60 ns and fails, beside the two design rules
+    assert failed[0] == ("output_hold", "output lane_q hold -0.600 ns at u_pmux/Q")
+    assert [item for item, _ in failed] == ["output_hold", "max_slew", "max_capacitance"]
+    figures["outputs"]["lane_q"]["max"]["pin"]["slack"] = -0.01
+    assert ("output_setup", "output lane_q setup -0.010 ns at u_pmux/Q") in block_timing.failures(figures)
+    figures["internal_hold"]["slack"] = -0.001
+    assert "hold" in [item for item, _ in block_timing.failures(figures)]
 
     # A latch path checked at the next falling edge, as a multicycle on every path would put it, is flagged
     moved = LATCH_PATH.replace("   1.0000    1.0000   clock clk (fall edge)\n   0.0000    1.0000   clock source "
