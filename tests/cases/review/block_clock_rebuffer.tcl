@@ -1,21 +1,6 @@
 # Review case: the keldyn hold misses with repair_timing's clock rebuffers taken out
 
-foreach library $libraries {
-  read_liberty $library
-}
-read_verilog build/block/results/ihp-sg13g2/kd_block/base/6_final.v
-link_design kd_block
-read_spef build/block/results/ihp-sg13g2/kd_block/base/6_final.spef
-read_sdc block/kd_block.sdc
-set_propagated_clock [all_clocks]
-foreach entry $derates {
-  lassign $entry lib_cell early late setup hold
-  set cells [get_lib_cells */$lib_cell]
-  set_timing_derate -cell_delay -early $early $cells
-  set_timing_derate -cell_delay -late $late $cells
-  if {$setup != ""} { set_timing_derate -cell_check -late $setup $cells }
-  if {$hold != ""} { set_timing_derate -cell_check -early $hold $cells }
-}
+source tests/cases/review/block_setup.tcl
 
 puts "== as routed"
 report_checks -path_delay min -to [get_pins {u_nbuf/A u_nbuf/A_N u_ninv/A u_ninv/A_N}] -group_path_count 4 -endpoint_path_count 1 -format end -digits 4

@@ -1,19 +1,8 @@
 # Review case: clock arrival at every keldyn cell's CLK in the routed block
 
-foreach library $libraries {
-  read_liberty $library
-}
-read_verilog build/block/results/ihp-sg13g2/kd_block/base/6_final.v
-link_design kd_block
-read_spef build/block/results/ihp-sg13g2/kd_block/base/6_final.spef
-read_sdc block/kd_block.sdc
-set_propagated_clock [all_clocks]
-foreach entry $derates {
-  lassign $entry lib_cell early late setup hold
-  set cells [get_lib_cells */$lib_cell]
-  set_timing_derate -cell_delay -early $early $cells
-  set_timing_derate -cell_delay -late $late $cells
-}
+source tests/cases/review/block_setup.tcl
+# (the skew case applied the delay derates only; the shared set-up adds the latch's check factors,
+# which move no clock arrival)
 
 # Time the block, then report the latest rise and fall arrival of clk at each CLK pin and each latch GATE_N
 report_checks -path_delay max > /dev/null

@@ -1,14 +1,7 @@
 # Review case: hold of the P outputs with a receiver clocked where the P cell is
 
-# Read the corner's libraries, the routed block and the project's SDC
-foreach library $libraries {
-  read_liberty $library
-}
-read_verilog build/block/results/ihp-sg13g2/kd_block/base/6_final.v
-link_design kd_block
-read_spef build/block/results/ihp-sg13g2/kd_block/base/6_final.spef
-read_sdc block/kd_block.sdc
-set_propagated_clock [all_clocks]
+source tests/cases/review/block_setup.tcl
+# (run at typical and fast, where the caller's derates is empty)
 
 puts "== project SDC: hold at the P output ports"
 report_checks -path_delay min -to [get_ports {lane_q lane_q_n inv_q inv_q_n buf_q buf_q_n}] -group_path_count 6 -endpoint_path_count 1 -format end -digits 4
