@@ -38,6 +38,8 @@ buffers), hold cells on the input ports' paths, and fill.
        (``POST_FLOORPLAN_TCL``)
    * - ``block/io.tcl``
      - puts the output pins beside the P cells (``IO_CONSTRAINTS``)
+   * - ``block/clock.tcl``
+     - keeps the clock tree as built (``PRE_GLOBAL_ROUTE_TCL``)
    * - ``block/timing.tcl``
      - the OpenSTA script of ``make block_timing``
 
@@ -105,8 +107,9 @@ routing the block" and "Review of the routed block"):
 Results
 -------
 
-Figures of the run of ``make block`` at the commit that added this page, on 8 cores (about 100 s of
-flow stages), and of the checks that read it.
+Figures of the run of ``make block`` at the commit that recorded the review of the block
+("Review of the routed block"), on 8 cores (about 100 s of flow stages), and of the checks that read
+it.
 
 .. list-table::
    :header-rows: 1
