@@ -137,6 +137,11 @@ it.
        on the input ports' paths
      - ``6_final.v``
 
+In ``.ci/run`` on a clean clone of commit a713f19 pinned to two cores (``taskset -c 0,1``), the
+block step (``make block``) took 85 s and the test step 914 s: the tests (389 in 83 s), the
+routed-load, timing and pin-access checks (the last 125 s) and ``signoff run``. The whole run took
+1827 s, with 794 s of characterisation; on six cores it took 797 s.
+
 Timing at four corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
