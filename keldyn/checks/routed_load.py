@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from keldyn import spef
+from keldyn import specify, spef
 from keldyn.checks import pending
 from keldyn.characterize import corners as corner_table
 from keldyn.characterize.cells import CELLS
@@ -117,96 +117,15 @@ def read_netlist(path):
 
 # Liberty
 
-TOKEN = re.compile(r'\s*(?:/\*.*?\*/|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
-
-
-@dataclass
-class Group:
-    kind: str
-    arguments: list
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-
-def tokens(text, path):
-    text = text.replace("\\\n", " ")
-    position, found = 0, []
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            if text[position:].strip() == "":
-                break
-            raise InputError(f"{path}: cannot read Liberty at offset {position}")
-        position = match.end()
-        token = next((part for part in match.groups() if part is not None), None)
-        if token is not None:
-            found.append(token)
-    return found
-
-
 def read_liberty(path):
-    """The library group of a Liberty file, with its groups and attributes."""
+    """The library group of a Liberty file, by the reader of keldyn/specify.py."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no Liberty")
-    words = tokens(path.read_text(), path)
-    position = 0
-
-    def peek():
-        if position >= len(words):
-            raise InputError(f"{path}: ends early")
-        return words[position]
-
-    def take(expected=None):
-        nonlocal position
-        word = peek()
-        if expected is not None and word != expected:
-            raise InputError(f"{path}: {expected!r} expected, found {word!r} (token {position})")
-        position += 1
-        return word
-
-    def arguments():
-        take("(")
-        found = []
-        while peek() != ")":
-            word = take()
-            if word != ",":
-                found.append(word.strip('"'))
-        take(")")
-        return found
-
-    def group(kind, found):
-        body = Group(kind, found)
-        while peek() != "}":
-            name = take()
-            if peek() == ":":
-                take(":")
-                value = []
-                while peek() != ";":
-                    value.append(take())
-                take(";")
-                body.attributes[name] = " ".join(value).strip('"')
-            elif peek() == "(":
-                found_arguments = arguments()
-                if peek() == "{":
-                    take("{")
-                    body.groups.append(group(name, found_arguments))
-                    take("}")
-                else:
-                    take(";")
-                    body.attributes[name] = found_arguments
-            else:
-                raise InputError(f"{path}: cannot read {name!r} {words[position]!r} (token {position})")
-        return body
-
-    take("library")
-    name = arguments()
-    take("{")
-    library = group("library", name)
-    take("}")
-    if position != len(words):
-        raise InputError(f"{path}: more after the library group")
-    return library
+    try:
+        return specify.read_liberty(path)
+    except ValueError as error:
+        raise InputError(str(error)) from error
 
 
 def liberty_cells(paths):
@@ -220,12 +139,12 @@ def liberty_cells(paths):
         except (TypeError, ValueError, KeyError, IndexError) as error:
             raise InputError(f"{path}: no capacitive_load_unit") from error
         for cell in (group for group in library.groups if group.kind == "cell"):
-            name = cell.arguments[0]
+            name = cell.names[0]
             if name in cells:
                 raise InputError(f"{path}: cell {name} is in two files of one corner")
             pins = {}
             for pin in (group for group in cell.groups if group.kind == "pin"):
-                pins[pin.arguments[0]] = dict(pin.attributes) | {"scale": scale, "file": str(path)}
+                pins[pin.names[0]] = dict(pin.attributes) | {"scale": scale, "file": str(path)}
             cells[name] = pins
     return cells
 
