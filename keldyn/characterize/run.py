@@ -24,11 +24,12 @@ DATA_RAMPS = RAMPS
 worker = {}
 
 
-def start_worker(root, netlists):
-    """Give this worker its own run folder, holding a copy of each netlist."""
+def start_worker(root, netlists=None):
+    """Give this worker its own run folder, holding a copy of each netlist when a folder of them is
+    given."""
     identity = multiprocessing.current_process()._identity
     folder = spice.prepare(Path(root) / f"worker{identity[0] if identity else 0}")
-    for name in CELLS:
+    for name in CELLS if netlists is not None else ():
         source = Path(netlists) / f"{name}.spice"
         if source.exists():
             shutil.copy(source, folder / f"{name}.spice")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from keldyn import specify
 from keldyn.characterize import corners as corner_table
-from keldyn.characterize import measure, spice
+from keldyn.characterize import measure, run, spice
 from keldyn.studies import write_table
 
 GENERATOR = "keldyn.studies.kit_cold_derate"
@@ -279,19 +279,9 @@ def measure_check(kind, edge, folder, printed):
             "pin_edge": edge, "slew": CHECK_SLEW, "load": CHECK_LOAD, "value": values["result"], "transition": None}
 
 
-# Workers
-
-worker = {}
-
-
-def start_worker(root):
-    identity = multiprocessing.current_process()._identity
-    worker["folder"] = spice.prepare(Path(root) / f"worker{identity[0] if identity else 0}")
-
-
 def job(task):
     kind, detail, corner, temp, netlist = task
-    folder = worker["folder"]
+    folder = run.worker["folder"]
     before = os.times()
     if kind == "delay":
         deck, vectors = delay_deck(detail, corner, temp, netlist)
@@ -542,7 +532,7 @@ def main(arguments):
     print(f"kit_cold_derate: {len(todo)} ngspice runs on {options.workers} workers; {METHOD}", flush=True)
     start = time.time()
     try:
-        with multiprocessing.Pool(options.workers, start_worker, (options.work,)) as pool:
+        with multiprocessing.Pool(options.workers, run.start_worker, (options.work,)) as pool:
             results = pool.map(job, todo, chunksize=1)
         print(f"kit_cold_derate: runs took {time.time() - start:.0f} s, "
               f"{sum(spent for _, _, spent in results):.0f} s of ngspice processor time", flush=True)
