@@ -1,7 +1,24 @@
 # Studies of the cell library
 
 import csv
+import subprocess
 from pathlib import Path
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def signoff_sim(arguments, timeout=3600):
+    """Runs signoff sim with the arguments and returns its completed process. It exits 1 when a row
+    misses, which a study's runs at an edge or with a skew do, so only other codes fail."""
+    try:
+        done = subprocess.run(["signoff", "sim", *arguments], capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise StudyError(f"signoff sim did not run: {error}") from error
+    if done.returncode not in (0, 1):
+        raise StudyError(f"signoff sim failed ({done.returncode}): {done.stderr[-2000:]}")
+    return done
 
 
 def write_table(path, title, notes, columns, rows):

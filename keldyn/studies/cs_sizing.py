@@ -18,6 +18,7 @@ import numpy
 
 from keldyn.characterize import corners as corner_table
 from keldyn.characterize import measure, spice
+from keldyn.studies import StudyError
 
 # Figures that the signoff spec rows measured, with the bench parameters of the point to read.
 # p_drive is the N low level that drives the P stage, under the real P inputs.
@@ -40,10 +41,6 @@ TOLERANCE = 0.20
 
 RAILS = {"VDD", "VSS"}
 PREFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)

@@ -13,7 +13,7 @@ from pathlib import Path
 from keldyn import specify
 from keldyn.characterize import corners as corner_table
 from keldyn.characterize import measure, run, spice
-from keldyn.studies import write_table
+from keldyn.studies import StudyError, write_table
 
 GENERATOR = "keldyn.studies.kit_cold_derate"
 STUDY = Path("lib/kit_cold_derate.csv")
@@ -75,10 +75,6 @@ METHOD = (f"schematic netlists of the kit's {NETLIST.name}, read from $PDK_ROOT,
           f"delays at 50 %, setup and hold of D to GATE_N rising bisected to {RESOLUTION * 1e12:.2f} ps with "
           f"{CHECK_SLEW * 1e9:g} ns on both pins and judged by Q and Q_N {(CHECK_STOP - CLOSE) * 1e9:g} ns after "
           "GATE_N rises")
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)

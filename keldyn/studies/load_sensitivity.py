@@ -4,7 +4,6 @@ import argparse
 import math
 import multiprocessing
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -13,7 +12,7 @@ from pathlib import Path
 from keldyn.characterize import corners as corner_table
 from keldyn.characterize import maxcap, run, spice
 from keldyn.characterize.cells import CELLS
-from keldyn.studies import write_table
+from keldyn.studies import StudyError, signoff_sim, write_table
 
 GENERATOR = "keldyn.studies.load_sensitivity"
 OUTPUT = Path(__file__).resolve().parents[2] / "lib" / "keldyn_load_sensitivity.csv"
@@ -46,10 +45,6 @@ METHOD = ("Q against Q_N: each N cell with its stated load (its P receiver and 2
           "through signoff sim with cextra and pextra at 0 and askew or bskew on one data pair. The sensitivity is "
           "the change of the spread from equal loads over the load difference, and the tolerance is the limit over "
           "the sensitivity.")
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 def limits(path):
@@ -147,20 +142,12 @@ def pair_rows(result, limit):
 
 def simulate(config, bench, corners, conditions, workers, out):
     """Figures that signoff sim printed for each run, keyed by corner and conditions."""
-    command = ["signoff", "sim", config, bench, "--corner", ",".join(corner.name for corner in corners),
-               "--samples", "0", "-j", str(workers), "--out", str(out)]
+    arguments = [config, bench, "--corner", ",".join(corner.name for corner in corners),
+                 "--samples", "0", "-j", str(workers), "--out", str(out)]
     for name, values in conditions.items():
-        command += ["--at", f"{name}={','.join(f'{value:g}' for value in values)}"]
-    print(f"load_sensitivity: {' '.join(command)}", flush=True)
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise StudyError(f"signoff sim did not run: {error}") from error
-
-    # signoff sim exits 1 when a row misses, as the skewed runs do
-    if done.returncode not in (0, 1):
-        raise StudyError(f"signoff sim failed ({done.returncode}): {done.stderr[-2000:]}")
-    return printed_runs(done.stdout, bench)
+        arguments += ["--at", f"{name}={','.join(f'{value:g}' for value in values)}"]
+    print(f"load_sensitivity: signoff sim {' '.join(arguments)}", flush=True)
+    return printed_runs(signoff_sim(arguments).stdout, bench)
 
 
 def printed_runs(text, bench):

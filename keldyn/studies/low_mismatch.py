@@ -4,7 +4,6 @@ import argparse
 import csv
 import multiprocessing
 import statistics
-import subprocess
 import sys
 import time
 import tomllib
@@ -13,7 +12,7 @@ from pathlib import Path
 from keldyn.characterize import corners as corner_table
 from keldyn.characterize import maxcap, run, spice
 from keldyn.characterize.cells import CELLS
-from keldyn.studies import write_table
+from keldyn.studies import StudyError, signoff_sim, write_table
 
 GENERATOR = "keldyn.studies.low_mismatch"
 STUDIED = tuple(maxcap.RECEIVERS)
@@ -38,10 +37,6 @@ METHOD = ("mismatch from the kit's mos_<process>_mismatch sections of cornerMOSl
 
 COLUMNS = ["corner", "temp", "cell", "output", "extra_fF", "edge_fF", "level_V", "samples", "mean_V", "sigma_mV",
            "slope_mV_per_fF", "margin_fF", "max_capacitance_fF"]
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 def sigma(values):
@@ -113,18 +108,13 @@ def second(result, workers, work, config, limits):
     name, output, corner_name, figure = CHECKED
     extra = f"{result['found']['extra']:.6g}"
     out = Path(work) / "second"
-    command = ["signoff", "sim", config, figure.split(".")[0], "--corner", corner_name, "--at", f"cextra={extra}",
-               "--samples", str(len(SEEDS)), "-j", str(workers), "--out", str(out)]
-    print(f"low_mismatch: check of method: {' '.join(command)}", flush=True)
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise StudyError(f"signoff sim did not run: {error}") from error
-
-    # signoff sim exits 1 when a row misses, as some samples at the edge do
+    arguments = [config, figure.split(".")[0], "--corner", corner_name, "--at", f"cextra={extra}",
+                 "--samples", str(len(SEEDS)), "-j", str(workers), "--out", str(out)]
+    print(f"low_mismatch: check of method: signoff sim {' '.join(arguments)}", flush=True)
+    done = signoff_sim(arguments)
     values = out / "spec" / "values.csv"
-    if done.returncode not in (0, 1) or not values.exists():
-        raise StudyError(f"signoff sim failed ({done.returncode}): {done.stderr[-2000:]}")
+    if not values.exists():
+        raise StudyError(f"signoff sim wrote no {values} ({done.returncode}): {done.stderr[-2000:]}")
     return figures(values, limits, figure, f"{corner_name} cextra={extra}")
 
 
