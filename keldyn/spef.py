@@ -28,6 +28,7 @@ class Spef:
         self.nets = nets
         self.cap_unit = cap_unit
         self.res_unit = res_unit
+        self._owners = None
 
     def net(self, name):
         if name not in self.nets:
@@ -44,7 +45,10 @@ class Spef:
         return total
 
     def node_net(self):
-        """Every node name (a net's own nodes and its pins) mapped to its net's name."""
+        """Every node name (a net's own nodes and its pins) mapped to its net's name, found once for
+        the file, which does not change after it is read."""
+        if self._owners is not None:
+            return self._owners
         owners = {}
         for net in self.nets.values():
             owners[net.name] = net.name
@@ -57,6 +61,7 @@ class Spef:
                 for node in (a, b):
                     if node.startswith(net.name + ":"):
                         owners[node] = net.name
+        self._owners = owners
         return owners
 
 
