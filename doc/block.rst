@@ -42,6 +42,9 @@ buffers), hold cells on the input ports' paths, and fill.
      - keeps the clock tree as built (``PRE_GLOBAL_ROUTE_TCL``)
    * - ``block/timing.tcl``
      - the OpenSTA script of ``make block_timing``
+   * - ``block/timing_setup.tcl``
+     - reads the routed block, its parasitics and the SDC, and applies the cold derate, for
+       ``block/timing.tcl`` and the review's STA cases
 
 Using keldyn in an OpenROAD-flow-scripts design
 -----------------------------------------------

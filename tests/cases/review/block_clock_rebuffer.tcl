@@ -1,6 +1,7 @@
 # Review case: the keldyn hold misses with repair_timing's clock rebuffers taken out
 
-source tests/cases/review/block_setup.tcl
+# The caller sets corner, libraries, results and derates, as keldyn.block_timing does
+source block/timing_setup.tcl
 
 puts "== as routed"
 report_checks -path_delay min -to [get_pins {u_nbuf/A u_nbuf/A_N u_ninv/A u_ninv/A_N}] -group_path_count 4 -endpoint_path_count 1 -format end -digits 4

@@ -1,6 +1,7 @@
 # Review case: clock arrival at every keldyn cell's CLK in the routed block
 
-source tests/cases/review/block_setup.tcl
+# The caller sets corner, libraries, results and derates, as keldyn.block_timing does
+source block/timing_setup.tcl
 # (the skew case applied the delay derates only; the shared set-up adds the latch's check factors,
 # which move no clock arrival)
 

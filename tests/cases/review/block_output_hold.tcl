@@ -1,6 +1,7 @@
 # Review case: hold of the P outputs with a receiver clocked where the P cell is
 
-source tests/cases/review/block_setup.tcl
+# The caller sets corner, libraries, results and derates, as keldyn.block_timing does
+source block/timing_setup.tcl
 # (run at typical and fast, where the caller's derates is empty)
 
 puts "== project SDC: hold at the P output ports"
