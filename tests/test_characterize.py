@@ -606,3 +606,27 @@ def test_evaluation_leakage_against_a_second_simulation(tmp_path):
     power = -values["supply_current"] * TYPICAL.vdd * 1e12
     print(f"leakage in Liberty {leakage} pW, second simulation {power:.4g} pW")
     assert leakage == pytest.approx(power, rel=0.05)
+
+
+# The lane rows at max_capacitance follow the N Liberty: cextra is the whole load less the wire and P pin
+def test_lane_rows_at_max_load_follow_the_liberty():
+    with open(ROOT / "signoff" / "keldyn.limits.toml", "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"] if "_max_load_" in row["name"]
+                and row["figure"] in ("lane.lane_p_diff", "lane.fmax_mhz")]
+    with open(ROOT / "lib" / "keldyn_loads.csv") as handle:
+        loads = {row["corner"]: row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                 if row["cell"] == "kd_dyn_mux2_1"}
+    checked = set()
+    for row in rows:
+        (corner,) = row["corners"]
+        text = (ROOT / "lib" / f"keldyn_{corner}.lib").read_text()
+        text = text[text.index("cell (kd_dyn_mux2_1)"):]
+        limits = [float(re.search(rf"pin \({pin}\)\s*\{{[^}}]*?max_capacitance : (\S+);", text)[1]) * 1e3
+                  for pin in ("Q", "Q_N")]
+        wire_and_pin = float(loads[corner]["edge_fF"]) - float(loads[corner]["extra_fF"])
+        print(f"{row['name']}: cextra {row['at']['cextra'] * 1e15:.3f} fF, max_capacitance {limits} fF, "
+              f"wire and P pin {wire_and_pin:.3f} fF")
+        assert limits[0] == limits[1]
+        assert row["at"]["cextra"] * 1e15 == pytest.approx(limits[0] - wire_and_pin, abs=2e-3)
+        checked.add((row["figure"], corner))
+    assert len(checked) == 2 * len(loads) == 8
