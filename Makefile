@@ -7,7 +7,8 @@ P_CELLS := kd_dyp_inv_1 kd_dyp_mux2_1
 CELLS := $(N_CELLS) $(P_CELLS)
 WORKERS ?= $(shell nproc)
 SOURCES := $(wildcard keldyn/*.py keldyn/cells/*.py) layout/rules.toml
-CHARACTERISER := $(wildcard keldyn/characterize/*.py) signoff/keldyn.limits.toml lib/keldyn_low_mismatch.csv
+CHARACTERISER := $(wildcard keldyn/characterize/*.py) signoff/keldyn.limits.toml lib/keldyn_low_mismatch.csv \
+	lib/keldyn_lane_mismatch.csv benches/lane.sp benches/lane.inc benches/lane_stimulus.inc
 
 all: views liberty verilog
 
@@ -81,6 +82,11 @@ study: build/extracted/ready
 low_mismatch: build/extracted/ready
 	$(PYTHON) -m keldyn.studies.low_mismatch
 
+# The lane's figures at the N multiplexer's load edge under mismatch, on 4 workers, written over
+# lib/keldyn_lane_mismatch.csv, which max_capacitance reads
+lane_mismatch: build/extracted/ready
+	$(PYTHON) -m keldyn.studies.lane_mismatch
+
 # Charge spread per fF of load difference between Q and Q_N of each N cell and between the two N
 # drivers of the P multiplexer, on 3 workers, written over lib/keldyn_load_sensitivity.csv, which the
 # routed-load check reads
@@ -107,5 +113,5 @@ block_timing: build/block/ready
 pin_access: build/block/ready
 	$(PYTHON) -m keldyn.checks.pin_access --workers $(WORKERS) --pending signoff/pending
 
-.PHONY: all views liberty verilog block update test clean study low_mismatch load_sensitivity routed_load \
-	kit_cold_derate block_timing pin_access
+.PHONY: all views liberty verilog block update test clean study low_mismatch lane_mismatch load_sensitivity \
+	routed_load kit_cold_derate block_timing pin_access

@@ -270,12 +270,12 @@ coupling counted to ground, and the fall capacitance of the P input it drives. F
      - 1.582, 3.393
      - 1.214, 3.026
      - 0.367 (0.145)
-     - 14.874
+     - 8.377
    * - u_nmux1
      - 1.650, 3.461
      - 1.451, 3.263
      - 0.198 (0.145)
-     - 14.874
+     - 8.377
    * - u_ninv
      - 0.435, 1.939
      - 0.835, 2.337

@@ -348,7 +348,7 @@ Load limit
 
 ``max_capacitance`` on the N outputs is the whole load at which the nominal low level meets the
 corner's limit (0.30 V at both slow corners, 0.40 V at typical and fast), less a margin for
-mismatch. The load is the one that the swing and nmux benches state: the A/A_N pair of the P cell
+mismatch. On kd_dyn_mux2_1 it is the smaller of that and the lane limit below. The load is the one that the swing and nmux benches state: the A/A_N pair of the P cell
 that the outputs drive, as drawn and extracted, 2 fF for 10 µm of Metal2 on each output, and an
 extra capacitor. kd_dyn_inv_1 and kd_dyn_buf_1 drive a kd_dyp_inv_1, and kd_dyn_mux2_1 drives a
 kd_dyp_mux2_1 that selects A with its B pair held high. The P cell runs on the same clock from a
@@ -390,7 +390,8 @@ out.
 
 The figures below were made by ``make low_mismatch`` on the extracted netlists and agree to the
 digits shown with ``maxcap.search`` run for the three cells at every corner. σ and the slope are
-those of the output that sets the margin (Q unless marked).
+those of the output that sets the margin (Q unless marked). The last column is the low level's
+limit, which is max_capacitance except where the lane limit of kd_dyn_mux2_1 is lower.
 
 .. list-table:: typ_1p20V_25C (limit 0.40 V)
    :header-rows: 1
@@ -400,7 +401,7 @@ those of the output that sets the margin (Q unless marked).
      - σ
      - Slope
      - Margin
-     - max_capacitance
+     - Low-level limit
    * - kd_dyn_inv_1
      - 18.946 fF
      - 0.876 mV
@@ -428,7 +429,7 @@ those of the output that sets the margin (Q unless marked).
      - σ
      - Slope
      - Margin
-     - max_capacitance
+     - Low-level limit
    * - kd_dyn_inv_1
      - 12.630 fF
      - 0.891 mV
@@ -456,7 +457,7 @@ those of the output that sets the margin (Q unless marked).
      - σ
      - Slope
      - Margin
-     - max_capacitance
+     - Low-level limit
    * - kd_dyn_inv_1
      - 13.678 fF
      - 0.957 mV
@@ -484,7 +485,7 @@ those of the output that sets the margin (Q unless marked).
      - σ
      - Slope
      - Margin
-     - max_capacitance
+     - Low-level limit
    * - kd_dyn_inv_1
      - 16.221 fF
      - 0.900 mV
@@ -514,6 +515,84 @@ The rows ``n_low_slow_inv_q_mismatch_at_max_load`` and ``..._cold`` run the swin
 samples at the extra load that puts kd_dyn_inv_1 at its max_capacitance (8.933 fF at 125 °C and
 10.077 fF at −40 °C). In ``signoff sim signoff/keldyn.toml swing --samples 30`` at those loads the
 highest sample was 0.2983 V at 125 °C and 0.2986 V at −40 °C.
+
+Lane limit
+~~~~~~~~~~
+
+A kd_dyn_mux2_1 loaded to its low level's limit takes the whole evaluation to reach that level, so
+the kd_dyp_mux2_1 that it drives in a lane starts late. In the lane both data pairs of the P
+multiplexer fall every cycle and share its C_S, and at slow and −40 °C the lane's P difference
+fell to 0.160 V at the low level's limit. ``keldyn/characterize/lane.py`` therefore runs
+``benches/lane.sp`` itself, with the same extra capacitor on all four N outputs, and bisects that
+capacitor over the same window and steps as the low-level search. A trial passes as the lane
+bench judges a trial of its fmax search: every cycle correct, the P difference at least 0.20 V, the
+P outputs pre-discharged to 0.05 V, the N outputs low to the corner's limit and precharged to
+VDD − 0.05 V. The clock is 636.7 MHz, the 625 MHz that the 500 MHz rating needs plus the last step
+of the lane's fmax search (11.7 MHz), so the search reports at least 625 MHz at any load within the
+edge. The lane's whole load is its extra capacitor plus the wire and P pin that the low-level search
+measured.
+
+The lane's margin comes from ``keldyn/studies/lane_mismatch.py`` (``make lane_mismatch``, about 9
+minutes on 4 workers), whose result is ``lib/keldyn_lane_mismatch.csv``. It draws 30 samples of the
+whole lane at the edge and takes two nominal runs 1 fF either side of it for each figure's slope
+toward its limit. Each figure is the worst of eight cycles, both senses and both N multiplexers, so
+mismatch in either direction moves its mean toward the limit: at slow and −40 °C the P difference's
+mean was 38 mV below its nominal value. The margin of a figure is therefore the load that puts the
+mean 3σ inside the limit, and the larger of the P difference's and the N low level's applies. The
+characteriser confirms the study's edge with a run at it and one a step beyond, and stops when the
+study is missing, out of date or garbled. The study checks its method against 30 samples of
+``signoff sim`` on the lane bench at the same point: σ of the P difference at slow and −40 °C was
+19.169 mV in the study and 19.156 mV in signoff, with nominal values of 0.20186 V and 0.20259 V.
+
+.. list-table:: kd_dyn_mux2_1 in the lane at 636.7 MHz (``make lane_mismatch`` and ``make``)
+   :header-rows: 1
+
+   * - Corner
+     - Edge load
+     - Setting figure
+     - Nominal / mean
+     - σ
+     - Slope
+     - Margin
+     - max_capacitance
+   * - typ_1p20V_25C
+     - 23.692 fF
+     - N low level
+     - 0.4000 / 0.4017 V
+     - 1.155 mV
+     - 8.76 mV/fF
+     - 0.593 fF
+     - 23.099 fF (lane)
+   * - slow_1p08V_125C
+     - 12.929 fF
+     - N low level
+     - 0.2999 / 0.3019 V
+     - 1.399 mV
+     - 10.31 mV/fF
+     - 0.592 fF
+     - 12.338 fF (lane)
+   * - slow_1p08V_m40C
+     - 10.425 fF
+     - P difference
+     - 0.2019 / 0.1634 V
+     - 19.169 mV
+     - 45.95 mV/fF
+     - 2.048 fF
+     - 8.377 fF (lane)
+   * - fast_1p32V_m40C
+     - 20.215 fF
+     - N low level
+     - 0.3999 / 0.4006 V
+     - 0.392 mV
+     - 7.86 mV/fF
+     - 0.231 fF
+     - 19.894 fF (low level)
+
+At typical, fast and slow and 125 °C the N low level sets the lane's edge, since evaluation at
+636.7 MHz is 0.21 ns shorter than at the rated clock, and at slow and −40 °C the P difference does.
+The lane limit is the lower at three corners, and at slow and −40 °C it leaves 4.65 fF for wire and
+further P inputs beyond the 10 µm of Metal2 and the P pin of the stated load, against the 6 fF of
+the interface budget, which the levels of every cell still meet.
 
 The P outputs carry the heaviest load of their tables, 8 fF, as max_capacitance, until a P load
 limit is defined (``todo:spec:max_capacitance``).
@@ -604,9 +683,9 @@ of 0.03 ns and 6 fF on each output.
      - −315 to 96 ps, −146 to 227 ps
      - −147 to 52 ps, −32 to 108 ps
    * - max_capacitance of Q and Q_N
-     - 24.02 fF
-     - 13.55 fF
-     - 14.87 fF
+     - 23.10 fF
+     - 12.34 fF
+     - 8.38 fF
      - 19.89 fF
    * - Capacitance of CLK, A and S
      - 11.63, 1.25, 3.89 fF

@@ -697,6 +697,12 @@ after the change.
      - low
      - Rows at slow and −40 °C.
      - Rows ``n_mux_*_slow_cold``.
+   * - M5
+     - The lane lost its rating at max_capacitance
+     - Slow, −40 °C: P difference 0.160 V, fmax 457.8 MHz.
+     - high
+     - max_capacitance also keeps the lane at 636.7 MHz, less a mismatch margin.
+     - Rows ``*_max_load_*``; ``tests/test_lane_limit.py``.
 
 The reviewer also ran, without a failure: the S1 select of the P multiplexer moving right after CLK
 falls (the decision window went from 130 ps to 114 ps at typical, the end-of-evaluation difference

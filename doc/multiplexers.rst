@@ -237,3 +237,43 @@ The slow corner is rated at 500 MHz, the highest round figure within 80 % of the
 ``fmax_slow`` hold each corner to 625 MHz, ``fmax_slow`` at both slow corners. The figures are from
 ``signoff run signoff/keldyn.toml --only spec`` of this change, and the run with the slow and cold
 corner of its own gave the same to within 1 MHz (1465.6, 2332.8, 832.8 and 668.8 MHz).
+
+The rating also holds with each N output at kd_dyn_mux2_1's max_capacitance, the largest load that
+the N Liberty allows. That limit is found on this lane at 636.7 MHz, less a mismatch margin
+(doc/characterization.rst, "Lane limit"), and the rows ``lane_p_diff_max_load_*`` and
+``fmax_max_load_*`` run the lane there at each corner, with ``cextra`` the whole load less the
+wire and the P data pin. ``signoff sim signoff/keldyn.toml lane`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - max_capacitance
+     - cextra
+     - P difference at 500 MHz
+     - fmax
+   * - typ_1p20V_25C
+     - 23.099 fF
+     - 19.304 fF
+     - 0.695 V
+     - 703.9 MHz
+   * - fast_1p32V_m40C
+     - 19.894 fF
+     - 15.955 fF
+     - 1.067 V
+     - 1043.8 MHz
+   * - slow_1p08V_125C
+     - 12.338 fF
+     - 8.619 fF
+     - 0.534 V
+     - 692.2 MHz
+   * - slow_1p08V_m40C
+     - 8.377 fF
+     - 4.651 fF
+     - 0.449 V
+     - 727.3 MHz
+
+At slow and −40 °C the row ``lane_p_diff_max_load_slow_cold_mismatch`` runs 30 mismatch samples
+there, whose least P difference was 0.378 V. The lane rows at 6 fF stay as they were, above the
+limit at slow and −40 °C: nominally the lane keeps 625 MHz there (668.8 MHz), but not with the
+mismatch margin.

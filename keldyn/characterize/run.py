@@ -6,7 +6,7 @@ import os
 import shutil
 from pathlib import Path
 
-from keldyn.characterize import arcs, constraints, maxcap, pins, spice
+from keldyn.characterize import arcs, constraints, lane, maxcap, pins, spice
 from keldyn.characterize.cells import CELLS
 
 # Edges of the grid as full 0 to VDD ramps; each library gives them as slews at its own thresholds,
@@ -66,7 +66,10 @@ def job(task):
         pair, check = detail
         return task, constraints.search(folder, cell, pair, check, corner, temp, CLOCK_RAMPS, DATA_RAMPS)
     if kind == "maxcap":
-        return task, maxcap.search(folder, cell, corner, temp)
+        found = maxcap.search(folder, cell, corner, temp)
+        if cell_name in lane.LANES:
+            found = lane.limit(folder, cell, corner, temp, found)
+        return task, found
     if kind == "pins":
         printed = spice.run(pins.deck(cell, corner, temp), folder)
         return task, pins.evaluate(folder, printed, cell, corner)

@@ -69,10 +69,11 @@ def compare(own, second, what):
     return own["sigma"] / second["sigma"]
 
 
-def figures(values, limits, figure, where):
+def figures(values, limits, figure, where=None):
     """Nominal value and sample sigma of a figure at one point, from signoff's values.csv and the limits.
 
     The rows of the figure without samples give the nominal value, those with samples the samples.
+    Without where, every value of the figure must lie at one place, the run's only one.
     """
     with open(limits, "rb") as handle:
         rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("figure") == figure]
@@ -81,6 +82,7 @@ def figures(values, limits, figure, where):
     if not nominal_rows or not sample_rows:
         raise StudyError(f"{limits}: {figure} needs a row with samples and one without")
     nominal, samples = set(), {}
+    anywhere = where is None
     if not Path(values).exists():
         raise StudyError(f"{values}: no values from signoff sim")
     with open(values, newline="") as handle:
@@ -88,7 +90,12 @@ def figures(values, limits, figure, where):
             if not {"row", "where", "value"} <= set(row):
                 raise StudyError(f"{values}: no row, where and value columns")
             place, _, sample = row["where"].partition(" sample ")
-            if place != where or row["row"] not in nominal_rows | sample_rows:
+            if row["row"] not in nominal_rows | sample_rows:
+                continue
+            where = place if where is None else where
+            if place != where:
+                if anywhere:
+                    raise StudyError(f"{values}: {figure} at {place} and at {where}")
                 continue
             try:
                 value = float(row["value"])

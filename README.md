@@ -29,7 +29,8 @@ N-type cell from another N-type cell on the same clock: both of its inputs start
 outputs fall (tests/cases/direct_nn.sp shows it).
 
 Two kd_dyn_mux2_1 feeding one kd_dyp_mux2_1 make a 4:1 lane. Every corner is rated at 500 MHz, at
-most 80 % of the lane's highest clock rate there (doc/multiplexers.rst).
+most 80 % of the lane's highest clock rate there with any load on the N outputs up to their
+max_capacitance (doc/multiplexers.rst).
 
 ## Timing
 
@@ -41,8 +42,9 @@ millivolts, so the P library takes output delays at 6 % of VDD and slews between
 its input delays at 50 %, where the N library's arrival times are. The kit has no slow corner at
 −40 °C, but the N evaluation is up to 27 % slower there than at 125 °C, so time your block at all
 four corners. Each N output's max_capacitance is the largest load at which its low level still
-meets the interface budget, less a margin for device mismatch, so keep N-to-P nets short and never
-buffer them.
+meets the interface budget, less a margin for device mismatch. On kd_dyn_mux2_1 it is also the
+largest at which the lane still runs at 625 MHz, less that lane's own margin, which is lower at both
+slow corners and at typical. Keep N-to-P nets short and never buffer them.
 
 OpenSTA times an N output into a P input correctly (doc/characterization.rst shows how), but it
 extrapolates a P output into any pin or port of another library to that library's thresholds,
@@ -97,8 +99,8 @@ all the set-up and the checks:
 (`make pin_access`); each fails on a miss that `signoff/pending` does not list. `make
 load_sensitivity` and `make kit_cold_derate` run the studies behind the routed-load tolerances and
 the kit cells' derate at slow and −40 °C. `make study` runs the C_S sizing study (doc/cs_sizing.rst) on the figures of the last `make test`,
-and `make low_mismatch` the mismatch study behind max_capacitance (lib/keldyn_low_mismatch.csv,
-doc/characterization.rst). `make` characterises the cells at every corner, which takes about 15
+and `make low_mismatch` and `make lane_mismatch` the mismatch studies behind max_capacitance
+(lib/keldyn_low_mismatch.csv and lib/keldyn_lane_mismatch.csv, doc/characterization.rst). `make` characterises the cells at every corner, which takes about 15
 minutes on two cores; `make WORKERS=2` limits the parallel ngspice runs. `make update` copies the
 rebuilt LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `cells/`. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
