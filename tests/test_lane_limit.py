@@ -304,3 +304,18 @@ def test_lane_trial_against_signoff_sim(tmp_path):
     print(values)
     assert own["lane_p_diff"] == pytest.approx(values["lane_p_diff"], abs=2e-3)
     assert own["lane_n_low"] == pytest.approx(values["lane_n_low_slow"], abs=2e-3)
+
+
+# The study's command line: its inputs are checked before any run
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corners", "nokit_corner"], "nokit_corner"),
+    (["--corners", "typ_1p20V_25C"], "the check of method needs slow_1p08V_m40C"),
+    (["--netlists", "missing"], "missing/kd_dyn_mux2_1.spice is missing"),
+])
+def test_study_stops_on_a_wrong_input(tmp_path, capsys, arguments, message):
+    with pytest.raises(SystemExit) as stopped:
+        lane_mismatch.main(arguments + ["--work", str(tmp_path / "work"), "--out", str(tmp_path / "out.csv")])
+    assert stopped.value.code == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out.csv").exists()

@@ -233,6 +233,33 @@ def test_second_simulation_is_read_from_signoff_values(tmp_path):
         low_mismatch.figures(tmp_path / "none.csv", limits, "swing.inv_q_low", where)
 
 
+def test_second_simulation_without_a_place_takes_the_runs_only_one(tmp_path):
+    where = "slow_1p08V_m40C cextra=6.7e-15 search=0 tclk=1.57e-09"
+    drawn = [0.2 + 0.01 * (index % 2) for index in range(30)]
+    lines = [f"nominal,{where},0.2019,V,layout"]
+    lines += [f"drawn,{where} sample {index + 1},{value},V,layout" for index, value in enumerate(drawn)]
+    values, limits = values_file(tmp_path, lines)
+    assert low_mismatch.figures(values, limits, "swing.inv_q_low")["level"] == 0.2019
+
+    # A second place, before or after the first, must fail
+    for extra in ([f"nominal,{SLOW.name} cextra=0,0.1,V,layout"] + lines, lines + [f"nominal,{SLOW.name} cextra=0,0.1,V,layout"]):
+        values, limits = values_file(tmp_path, extra)
+        with pytest.raises(low_mismatch.StudyError, match="swing.inv_q_low at"):
+            low_mismatch.figures(values, limits, "swing.inv_q_low")
+
+
+@pytest.mark.parametrize("own, second, works", [(0.2019, 0.2038, True), (0.2038, 0.2019, True),
+                                                (0.2019, 0.2040, False), (0.2040, 0.2019, False)])
+def test_compare_at_a_level_tolerance_of_its_own(own, second, works):
+    # 1.9 mV apart passes a 2 mV tolerance and 2.1 mV does not, whichever is the larger
+    arguments = ({"sigma": 19e-3, "level": own}, {"sigma": 19e-3, "level": second}, "case", 2e-3)
+    if works:
+        assert low_mismatch.compare(*arguments) == 1
+    else:
+        with pytest.raises(low_mismatch.StudyError, match="nominal level"):
+            low_mismatch.compare(*arguments)
+
+
 def test_rows_keep_back_three_sigma_over_the_slope():
     # Q: samples 0.300 and 0.302 alternate, so sigma = 1.0168 mV; the slope is 10 mV over 2 fF
     samples = [{"Q": 0.300 + 0.002 * (index % 2), "Q_N": 0.299 + 0.001 * (index % 2)} for index in range(30)]

@@ -1,8 +1,11 @@
 # Studies of the cell library
 
+import argparse
 import csv
 import subprocess
 from pathlib import Path
+
+from keldyn.characterize import corners as corner_table
 
 
 class StudyError(RuntimeError):
@@ -34,3 +37,30 @@ def write_table(path, title, notes, columns, rows):
         writer.writerow(columns)
         writer.writerows(rows)
     print(f"wrote {path}")
+
+
+def parser(generator, work, out, workers):
+    """A study's command line: its corners, the extracted netlists, the limits and sign-off configuration,
+    its run folder, its result and its workers."""
+    made = argparse.ArgumentParser(prog=f"python -m {generator}")
+    made.add_argument("--corners", nargs="*")
+    made.add_argument("--netlists", default="build/extracted")
+    made.add_argument("--limits", default="signoff/keldyn.limits.toml")
+    made.add_argument("--config", default="signoff/keldyn.toml")
+    made.add_argument("--work", default=work)
+    made.add_argument("--out", default=str(out))
+    made.add_argument("--workers", type=int, default=workers)
+    return made
+
+
+def inputs(made, options, cells):
+    """The chosen corners, after checking them and each cell's extracted netlist; a fault ends the command."""
+    try:
+        corners = corner_table.select(corner_table.load(options.limits), options.corners)
+    except ValueError as error:
+        made.error(str(error))
+    for name in sorted(cells):
+        netlist = Path(options.netlists) / f"{name}.spice"
+        if not netlist.exists():
+            made.error(f"{netlist} is missing; run signoff extract first")
+    return corners

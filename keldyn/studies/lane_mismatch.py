@@ -1,16 +1,14 @@
 # Mismatch of the lane at the N multiplexer's load edge
 
-import argparse
 import multiprocessing
 import statistics
 import sys
 import time
 from pathlib import Path
 
-from keldyn.characterize import corners as corner_table
 from keldyn.characterize import lane, maxcap, run, spice
-from keldyn.characterize.cells import CELLS
-from keldyn.studies import StudyError, low_mismatch, signoff_sim, write_table
+from keldyn.studies import StudyError, inputs, low_mismatch, signoff_sim, write_table
+from keldyn.studies import parser as study_parser
 
 GENERATOR = lane.STUDY_GENERATOR
 SEEDS = low_mismatch.SEEDS
@@ -96,16 +94,6 @@ def second(result, workers, work, config, limits):
     return low_mismatch.figures(values, limits, figure)
 
 
-def compare(own, other, what):
-    """Fail when the study and the second simulation differ by more than the check allows."""
-    if not 1 / low_mismatch.CHECK_FACTOR <= own["sigma"] / other["sigma"] <= low_mismatch.CHECK_FACTOR:
-        raise StudyError(f"{what}: sigma {own['sigma'] * 1e3:.3f} mV here, {other['sigma'] * 1e3:.3f} mV "
-                         "from signoff sim")
-    if not abs(own["level"] - other["level"]) <= CHECK_LEVEL:
-        raise StudyError(f"{what}: nominal {own['level']:.4f} V here, {other['level']:.4f} V from signoff sim")
-    return own["sigma"] / other["sigma"]
-
-
 FORMATS = {"temp": "g", "limit_V": ".3f", "extra_fF": ".3f", "clock_MHz": ".2f", "value_V": ".5f",
            "headroom_mV": ".3f", "samples": "d", "mean_V": ".5f", "sigma_mV": ".4f", "slope_mV_per_fF": ".4f",
            "margin_fF": ".4f"}
@@ -129,29 +117,13 @@ def samples(results, path):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
-    parser.add_argument("--corners", nargs="*")
-    parser.add_argument("--netlists", default="build/extracted")
-    parser.add_argument("--limits", default="signoff/keldyn.limits.toml")
-    parser.add_argument("--config", default="signoff/keldyn.toml")
-    parser.add_argument("--work", default="build/study/lane_mismatch")
-    parser.add_argument("--out", default=str(lane.STUDY))
-    parser.add_argument("--workers", type=int, default=4)
+    parser = study_parser(GENERATOR, "build/study/lane_mismatch", lane.STUDY, 4)
     options = parser.parse_args(arguments)
 
     # Check every input before any run
-    try:
-        corners = corner_table.select(corner_table.load(options.limits), options.corners)
-    except ValueError as error:
-        parser.error(str(error))
+    corners = inputs(parser, options, {*lane.LANES, *lane.LANES.values()})
     if CHECKED[0] not in [corner.name for corner in corners]:
         parser.error(f"the check of method needs {CHECKED[0]}")
-    for name in sorted({*lane.LANES, *lane.LANES.values()}):
-        netlist = Path(options.netlists) / f"{name}.spice"
-        if not netlist.exists():
-            parser.error(f"{netlist} is missing; run signoff extract first")
-        if name not in CELLS:
-            parser.error(f"{name} is not a cell of the library")
 
     # Run every corner, the checked one among them
     print(f"lane_mismatch: {len(corners)} corners of {len(SEEDS) + 2 * maxcap.STEPS} ngspice runs or fewer each "
@@ -169,7 +141,7 @@ def main(arguments):
         row = next(row for row in made if row["corner"] == corner_name and row["figure"] == figure.split(".")[1])
         own = {"sigma": row["sigma_mV"] * 1e-3, "level": row["value_V"]}
         other = second(checked, options.workers, options.work, options.config, options.limits)
-        compare(own, other, f"{figure} at {corner_name}")
+        low_mismatch.compare(own, other, f"{figure} at {corner_name}", CHECK_LEVEL)
     except (StudyError, spice.SpiceError) as failure:
         print(f"lane_mismatch: {failure}", file=sys.stderr)
         return 1

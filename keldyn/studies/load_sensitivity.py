@@ -1,6 +1,5 @@
 # Charge spread against load difference
 
-import argparse
 import math
 import multiprocessing
 import re
@@ -9,10 +8,10 @@ import time
 import tomllib
 from pathlib import Path
 
-from keldyn.characterize import corners as corner_table
 from keldyn.characterize import maxcap, run, spice
 from keldyn.characterize.cells import CELLS
-from keldyn.studies import StudyError, signoff_sim, write_table
+from keldyn.studies import StudyError, inputs, signoff_sim, write_table
+from keldyn.studies import parser as study_parser
 
 GENERATOR = "keldyn.studies.load_sensitivity"
 OUTPUT = Path(__file__).resolve().parents[2] / "lib" / "keldyn_load_sensitivity.csv"
@@ -232,25 +231,11 @@ def write(made, path, note):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
-    parser.add_argument("--corners", nargs="*")
-    parser.add_argument("--netlists", default="build/extracted")
-    parser.add_argument("--limits", default="signoff/keldyn.limits.toml")
-    parser.add_argument("--config", default="signoff/keldyn.toml")
-    parser.add_argument("--work", default="build/study/load_sensitivity")
-    parser.add_argument("--out", default=str(OUTPUT))
-    parser.add_argument("--workers", type=int, default=3)
+    parser = study_parser(GENERATOR, "build/study/load_sensitivity", OUTPUT, 3)
     options = parser.parse_args(arguments)
 
     # Check every input before any run
-    try:
-        corners = corner_table.select(corner_table.load(options.limits), options.corners)
-    except ValueError as error:
-        parser.error(str(error))
-    for name in sorted(set(N_CELLS) | {maxcap.RECEIVERS[name][0] for name in N_CELLS}):
-        netlist = Path(options.netlists) / f"{name}.spice"
-        if not netlist.exists():
-            parser.error(f"{netlist} is missing; run signoff extract first")
+    corners = inputs(parser, options, set(N_CELLS) | {maxcap.RECEIVERS[name][0] for name in N_CELLS})
     work = Path(options.work)
     start = time.time()
     try:

@@ -1,6 +1,5 @@
 # Mismatch of the N low level at the load limit
 
-import argparse
 import csv
 import multiprocessing
 import statistics
@@ -9,10 +8,10 @@ import time
 import tomllib
 from pathlib import Path
 
-from keldyn.characterize import corners as corner_table
 from keldyn.characterize import maxcap, run, spice
 from keldyn.characterize.cells import CELLS
-from keldyn.studies import StudyError, signoff_sim, write_table
+from keldyn.studies import StudyError, inputs, signoff_sim, write_table
+from keldyn.studies import parser as study_parser
 
 GENERATOR = "keldyn.studies.low_mismatch"
 STUDIED = tuple(maxcap.RECEIVERS)
@@ -59,12 +58,13 @@ def slope(lower, upper):
     return found
 
 
-def compare(own, second, what):
-    """Fail when the study and the second simulation differ by more than CHECK_FACTOR or CHECK_LEVEL."""
+def compare(own, second, what, level=CHECK_LEVEL):
+    """Fail when the study and the second simulation differ in sigma by more than CHECK_FACTOR, or in
+    the nominal level by more than level (V)."""
     if not 1 / CHECK_FACTOR <= own["sigma"] / second["sigma"] <= CHECK_FACTOR:
         raise StudyError(f"{what}: sigma {own['sigma'] * 1e3:.3f} mV here, {second['sigma'] * 1e3:.3f} mV "
                          "from signoff sim")
-    if not abs(own["level"] - second["level"]) <= CHECK_LEVEL:
+    if not abs(own["level"] - second["level"]) <= level:
         raise StudyError(f"{what}: nominal level {own['level']:.4f} V here, {second['level']:.4f} V from signoff sim")
     return own["sigma"] / second["sigma"]
 
@@ -181,30 +181,15 @@ def samples(results, path):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
+    parser = study_parser(GENERATOR, "build/study/low_mismatch", maxcap.STUDY, 3)
     parser.add_argument("cells", nargs="*", default=list(STUDIED))
-    parser.add_argument("--corners", nargs="*")
-    parser.add_argument("--netlists", default="build/extracted")
-    parser.add_argument("--limits", default="signoff/keldyn.limits.toml")
-    parser.add_argument("--config", default="signoff/keldyn.toml")
-    parser.add_argument("--work", default="build/study/low_mismatch")
-    parser.add_argument("--out", default=str(maxcap.STUDY))
-    parser.add_argument("--workers", type=int, default=3)
     options = parser.parse_args(arguments)
 
     # Check every input before any run
     for name in options.cells:
         if name not in STUDIED:
             parser.error(f"{name} is not an N cell with a known P load; choose from {', '.join(STUDIED)}")
-    try:
-        corners = corner_table.select(corner_table.load(options.limits), options.corners)
-    except ValueError as error:
-        parser.error(str(error))
-    needed = set(options.cells) | {maxcap.RECEIVERS[name][0] for name in options.cells}
-    for name in sorted(needed):
-        netlist = Path(options.netlists) / f"{name}.spice"
-        if not netlist.exists():
-            parser.error(f"{netlist} is missing; run signoff extract first")
+    corners = inputs(parser, options, set(options.cells) | {maxcap.RECEIVERS[name][0] for name in options.cells})
 
     # Run every cell at every corner, the checked one among them
     tasks = [(name, corner) for corner in corners for name in options.cells]
