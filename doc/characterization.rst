@@ -863,12 +863,14 @@ load or wire for each of the five edges, and the P arc runs of that pin and edge
      - 40
      - 47
 
-``time taskset -c 0,1 make liberty WORKERS=2`` took 14 minutes 38 seconds for the five cells at
-the four corners, 544 runs and 1737 seconds of ngspice processor time (28 minutes 28 seconds of
-user time in all, with Python's), within the 15 minutes of the budget by 22 seconds. The margin
-is thin: the same runs took 16 minutes 34 seconds earlier on the same day on the same cores, and
-an unchanged part (the N arcs) up to 1.5 times as long in one run as in another, so the speed of
-the machine moves the figure by more than the margin. The characteriser wrote the figures below to
+``time taskset -c 6,7 make liberty WORKERS=2``, with the extracted netlists already built, took
+14 minutes 38 seconds for the five cells at the four corners, 544 runs and 1740 seconds of ngspice
+processor time (28 minutes 32 seconds of user time in all, with Python's), within the 15 minutes
+of the budget by 22 seconds. The two lane runs that confirm kd_dyn_mux2_1's lane limit at each
+corner take 15 to 25 seconds of that. The margin is thin: before the lane limit the same command
+on cores 0 and 1 took 14 minutes 38 seconds once and 16 minutes 34 seconds earlier that day, and an
+unchanged part (the N arcs) up to 1.5 times as long in one run as in another, so the speed of the
+machine moves the figure by more than the margin. The characteriser wrote the figures below to
 ``build/characterize/seconds.csv``.
 
 .. list-table::
@@ -885,45 +887,45 @@ the machine moves the figure by more than the margin. The characteriser wrote th
    * - kd_dyn_inv_1
      - typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C, fast_1p32V_m40C
      - 342, 334, 331, 347
-     - 20.7, 13.2, 15.6, 18.2 s
+     - 24.7, 21.8, 19.0, 21.9 s
      - none
-     - 5.6, 6.1, 6.8, 4.6 s
-     - 2.3, 1.8, 2.2, 2.6 s
-     - 28.6, 21.1, 24.6, 25.5 s
+     - 5.3, 4.2, 6.7, 6.9 s
+     - 2.9, 2.8, 2.5, 2.5 s
+     - 32.9, 28.8, 28.1, 31.3 s
    * - kd_dyn_buf_1
      - the same
      - 344, 339, 345, 355
-     - 23.2, 14.2, 16.2, 17.9 s
+     - 20.1, 20.9, 19.2, 23.9 s
      - none
-     - 6.5, 5.1, 6.3, 5.4 s
-     - 2.9, 1.9, 2.0, 1.8 s
-     - 32.7, 21.3, 24.6, 25.2 s
+     - 4.9, 6.2, 7.1, 6.3 s
+     - 2.6, 2.6, 2.0, 2.7 s
+     - 27.5, 29.8, 28.3, 32.9 s
    * - kd_dyn_mux2_1
      - the same
-     - 1125, 1144, 1137, 1124
-     - 125.1, 107.1, 118.0, 115.5 s
+     - 1127, 1146, 1139, 1126
+     - 135.6, 123.7, 111.8, 125.2 s
      - none
-     - 44.4, 39.3, 42.4, 37.2 s
-     - 5.7, 3.3, 4.0, 4.3 s
-     - 175.2, 149.8, 164.4, 156.9 s
+     - 35.6, 38.6, 36.8, 37.6 s
+     - 27.5, 19.5, 18.4, 23.5 s
+     - 198.7, 181.7, 167.0, 186.3 s
    * - kd_dyp_inv_1
      - the same
      - 214, 208, 200, 210
      - none
-     - 14.9, 11.1, 9.8, 11.1 s
-     - 16.1, 19.6, 21.0, 19.4 s
-     - 0.6, 0.5, 0.4, 0.4 s
-     - 31.7, 31.3, 31.2, 31.0 s
+     - 17.5, 14.9, 10.6, 9.6 s
+     - 15.4, 16.5, 15.0, 18.9 s
+     - 0.4, 0.4, 0.7, 0.6 s
+     - 33.3, 31.8, 26.3, 29.1 s
    * - kd_dyp_mux2_1
      - the same
      - 906, 888, 847, 897
-     - 30.0, 27.5, 28.9, 39.1 s
-     - 33.7, 35.5, 29.7, 47.4 s
-     - 107.1, 140.6, 119.5, 117.6 s
-     - 1.7, 1.5, 1.1, 1.1 s
-     - 172.5, 205.1, 179.2, 205.2 s
+     - 38.8, 24.9, 29.2, 26.2 s
+     - 46.5, 33.2, 33.5, 35.3 s
+     - 95.0, 86.1, 106.1, 86.5 s
+     - 1.0, 1.0, 2.0, 1.0 s
+     - 181.3, 145.2, 170.8, 149.1 s
 
-That is 347 seconds of processor time, or about three minutes on two cores, for an average
+That is 348 seconds of processor time, or about three minutes on two cores, for an average
 cell at four corners. Before these changes the same five cells, with the slow corner at two
 temperatures, took 1912 runs and about 114 processor minutes (schematic stand-ins of the
 multiplexers). The levers, in the order of what they saved: the two tables of a pair searched in
