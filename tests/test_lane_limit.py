@@ -319,3 +319,19 @@ def test_study_stops_on_a_wrong_input(tmp_path, capsys, arguments, message):
     assert stopped.value.code == 2
     assert message in capsys.readouterr().err
     assert not (tmp_path / "out.csv").exists()
+
+
+def test_deck_fails_on_a_bench_without_its_one_include(tmp_path, monkeypatch):
+    bench = tmp_path / "lane.sp"
+    bench.write_text(lane.BENCH.read_text().replace("$ROOT/", "/elsewhere/"))
+    monkeypatch.setattr(lane, "BENCH", bench)
+    with pytest.raises(spice.SpiceError, match="one path under"):
+        lane.deck(COLD, COLD.temp, 6e-15, COLD.tclk)
+
+
+def test_deck_holds_the_trial_and_the_drawn_seed():
+    deck = lane.deck(COLD, COLD.temp, 4.651e-15, lane.period(COLD), seed=19)
+    print(deck[:600])
+    assert ".param tclk=1.57055e-09 nlow=0.3 cextra=4.651e-15 search=0" in deck
+    assert " mos_ss_mismatch\n" in deck and ".option seed=19" in deck
+    assert f"{ROOT}/benches/lane.inc" in deck and "$ROOT" not in deck
