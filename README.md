@@ -42,9 +42,9 @@ millivolts, so the P library takes output delays at 6 % of VDD and slews between
 its input delays at 50 %, where the N library's arrival times are. The kit has no slow corner at
 −40 °C, but the N evaluation is up to 27 % slower there than at 125 °C, so time your block at all
 four corners. Each N output's max_capacitance is the largest load at which its low level still
-meets the interface budget, less a margin for device mismatch. On kd_dyn_mux2_1 it is also the
-largest at which the lane still runs at 625 MHz, less that lane's own margin, which is lower at both
-slow corners and at typical. Keep N-to-P nets short and never buffer them.
+meets the interface budget, less a margin for device mismatch. On kd_dyn_mux2_1 it is the smaller
+of that and the largest load at which the lane still runs at 625 MHz, less the lane's own margin;
+the lane sets it at typical and at both slow corners. Keep N-to-P nets short and never buffer them.
 
 OpenSTA times an N output into a P input correctly (doc/characterization.rst shows how), but it
 extrapolates a P output into any pin or port of another library to that library's thresholds,
