@@ -67,7 +67,7 @@ def rows(result, cell=next(iter(lane.LANES))):
         mean = statistics.mean(values)
         slope = toward((extra - STEP, lower[name]), (extra + STEP, upper[name]), sense)
         try:
-            margin = lane.figure_margin(spread, slope, mean - limit if sense == "min" else limit - mean)
+            margin = lane.figure_margin(spread, slope, lane.inside(mean, sense, limit))
         except maxcap.StudyError as error:
             raise StudyError(f"{name} at {corner.name}: {error}") from error
         made.append({
