@@ -703,6 +703,13 @@ after the change.
      - high
      - max_capacitance also keeps the lane at 636.7 MHz, less a mismatch margin.
      - Rows ``*_max_load_*``; ``tests/test_lane_limit.py``.
+   * - M6
+     - Spread and power claims held only under narrow conditions
+     - Latch-driven pairs, 0.3 ns input edges and mismatch each exceeded 0.1 fC; the power budget
+       left out the CLK pin.
+     - low
+     - The documents state both.
+     - Reading.
 
 The reviewer also ran, without a failure: the S1 select of the P multiplexer moving right after CLK
 falls (the decision window went from 130 ps to 114 ps at typical, the end-of-evaluation difference

@@ -124,7 +124,10 @@ and every other input holds the opposite value, so only the selected path gives 
 The second round is judged.
 
 The figures below are from ``signoff run signoff/keldyn.toml --only spec`` on the extracted cells at
-each corner's rated clock of 500 MHz (the worst cycle of each run).
+each corner's rated clock of 500 MHz (the worst cycle of each run). The charge spread figures are
+nominal, with both inputs of a pair switching together on sharp edges. A driver whose complement
+lags (such as sg13g2_dllr_1), input edges near max_transition, and device mismatch can each raise
+the spread past 0.1 fC.
 
 .. list-table::
    :header-rows: 1

@@ -115,4 +115,7 @@ the extracted netlist no output couples more than 0.03 fF to CLK or CLK_B.
 
 The swing bench draws 13.5 fC per period at slow, 14.9 fC at typical and 16.5 fC at fast with the
 stated load, and 17.5 fC to 21.5 fC at 6 fF more. The charge for A = 1 and A = 0 differs by
-0.002 fC at every corner, against a limit of ±0.1 fC.
+0.002 fC at every corner, against a limit of ±0.1 fC. The charge spread figures are nominal, with
+both inputs of a pair switching together on sharp edges. A driver whose complement lags (such as
+sg13g2_dllr_1), input edges near max_transition, and device mismatch can each raise the spread past
+0.1 fC.

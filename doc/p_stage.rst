@@ -127,9 +127,11 @@ adds to the difference. After 100 equal cycles the first flip differs from alter
 than 0.1 mV (``benches/history.sp``).
 
 The P inverter on its own supply draws 0.017 to 0.083 fC more per period for A = 1 than for A = 0
-with equal loads, within ±0.1 fC. The pre-discharge gate bar runs under both outputs and the CLK_B
-pad sits two tracks beyond Q for that reason. With the pad one track beside Q the spread was 0.07 to
-0.23 fC.
+with equal loads, within ±0.1 fC. The charge spread figures are nominal, with both inputs of a pair
+switching together on sharp edges. A driver whose complement lags (such as sg13g2_dllr_1), input
+edges near max_transition, and device mismatch can each raise the spread past 0.1 fC. The
+pre-discharge gate bar runs under both outputs and the CLK_B pad sits two tracks beyond Q for that
+reason. With the pad one track beside Q the spread was 0.07 to 0.23 fC.
 
 Under the P inputs, the N output that does not evaluate sags by up to 57 mV with no routed load,
 most of it in the first 100 ps of evaluation and the rest while the P output rises, through the gate

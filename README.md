@@ -2,9 +2,12 @@
 
 keldyn is a library of dynamic current-mode logic (DyCML) cells for IHP SG13G2 at 1.2 V, built from
 sg13_lv_nmos and sg13_lv_pmos only. Its cells draw the same supply charge every cycle, whatever the
-data, so that selection logic can sit next to a sensitive receiver. N-type stages precharge their
-differential outputs and evaluate into a MOS capacitor C_S; complementary P-type stages pre-discharge
-and evaluate from their own C_S, and the two alternate NORA style on one clock.
+data, so that selection logic can sit next to a sensitive receiver. The charge spread figures are
+nominal, with both inputs of a pair switching together on sharp edges. A driver whose complement
+lags (such as sg13g2_dllr_1), input edges near max_transition, and device mismatch can each raise
+the spread past 0.1 fC. N-type stages precharge their differential outputs and evaluate into a MOS
+capacitor C_S; complementary P-type stages pre-discharge and evaluate from their own C_S, and the
+two alternate NORA style on one clock.
 
 The cells are double-height (site kd_dh, 0.48 um by 7.56 um, VSS on both outer rails and VDD in the
 middle) and are placed beside sg13g2_stdcell in rows made with `-additional_sites`.
@@ -56,7 +59,7 @@ propagated clock or none, because the clock arcs carry an ideal clock onto the o
 `report_power` gives both Q and Q_N the clock's activity while only one of them switches in a
 cycle, so it reports about twice the power; budget with the charge per period that
 `signoff sim signoff/keldyn.toml swing` prints (inv_charge, about 15 fC at typical with the stated
-load).
+load), and add the CLK pin's capacitance times VDD for each cycle, which the clock tree supplies.
 
 Every input that a CMOS source drives (the inputs of the N-type cells and the select pair of a P-type
 multiplexer) carries setup_rising and hold_falling checks to CLK. The setup is the later of two
