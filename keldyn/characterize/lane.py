@@ -117,10 +117,10 @@ def edge(folder, corner, temp, steps=maxcap.STEPS):
 def confirm(folder, corner, temp, extra):
     """The edge at the study's extra load, where the lane passes there and not one step beyond, or None."""
     clock = period(corner)
-    inside = run(folder, corner, temp, extra, clock)
-    if not passes(inside, corner) or passes(run(folder, corner, temp, extra + maxcap.STEP_WIDTH, clock), corner):
+    values = run(folder, corner, temp, extra, clock)
+    if not passes(values, corner) or passes(run(folder, corner, temp, extra + maxcap.STEP_WIDTH, clock), corner):
         return None
-    return {"extra": extra, "figures": inside}
+    return {"extra": extra, "figures": values}
 
 
 def figure_margin(sigma, slope, room):
@@ -141,33 +141,15 @@ def figure_margin(sigma, slope, room):
 
 def margin(cell, corner, temp, path=STUDY):
     """The lane's mismatch margin, the larger of its studied figures', with the study's edge load."""
-    found = {}
     rows = maxcap.study_rows(path, STUDY_GENERATOR, STUDY_COLUMNS, "no lane study; run make lane_mismatch")
-    for row in rows:
-        if row["cell"] != cell.name or row["corner"] != corner.name or maxcap.number(row, "temp", path) != temp:
-            continue
-        if row["figure"] in found:
-            raise maxcap.StudyError(f"{path}: two rows for {row['figure']} of {cell.name} at {corner.name}")
-        found[row["figure"]] = row
     kept = {}
-    for name in STUDIED:
-        if name not in found:
-            raise maxcap.StudyError(f"{path}: no entry for {name} of {cell.name} at {corner.name}, {temp:g} C")
-        row = found[name]
-        samples = maxcap.number(row, "samples", path)
-        sigma = maxcap.number(row, "sigma_mV", path) * 1e-3
-        slope = maxcap.number(row, "slope_mV_per_fF", path) * 1e-3 / 1e-15
-        room = inside(maxcap.number(row, "mean_V", path), *limits(corner)[name])
-        if samples < maxcap.STUDY_SAMPLES:
-            raise maxcap.StudyError(f"{path}: {name} at {corner.name} has {samples:g} samples, "
-                                    f"not {maxcap.STUDY_SAMPLES}")
-        if not sigma > 0:
-            raise maxcap.StudyError(f"{path}: sigma of {name} at {corner.name} is {sigma:g} V")
+    for name, entry in maxcap.study_entries(rows, path, cell, corner, temp, "figure", STUDIED).items():
+        room = inside(maxcap.number(entry["row"], "mean_V", path), *limits(corner)[name])
         try:
-            load = figure_margin(sigma, slope, room)
+            load = figure_margin(entry["sigma"], entry["slope"], room)
         except maxcap.StudyError as error:
             raise maxcap.StudyError(f"{path}: {name} at {corner.name}: {error}") from error
-        kept[name] = {"margin": load, "figure": name, "study_extra": maxcap.number(row, "extra_fF", path) * 1e-15}
+        kept[name] = {"margin": load, "figure": name, "study_extra": entry["study_extra"]}
     extras = {entry["study_extra"] for entry in kept.values()}
     if len(extras) != 1:
         raise maxcap.StudyError(f"{path}: the figures of {cell.name} at {corner.name} lie at different loads")

@@ -218,32 +218,44 @@ def study_rows(path=STUDY, generator=STUDY_GENERATOR, columns=STUDY_COLUMNS, abs
     return rows
 
 
-def margin(cell, corner, temp, path=STUDY):
-    """Load to keep back from the edge for mismatch: 3 sigma over the slope, the larger of Q and Q_N."""
+def study_entries(rows, path, cell, corner, temp, key, names):
+    """The study rows of one cell at one corner, one for each of names in the key column, each with its
+    row, sigma (V), slope (V/F) and extra load (F). A name that is missing or repeated, drawn fewer than
+    STUDY_SAMPLES times or with no positive sigma fails."""
     found = {}
-    for row in study_rows(path):
+    for row in rows:
         if row["cell"] != cell.name or row["corner"] != corner.name or number(row, "temp", path) != temp:
             continue
-        if row["output"] in found:
-            raise StudyError(f"{path}: two rows for {row['output']} of {cell.name} at {corner.name}")
-        found[row["output"]] = row
-    outputs = {}
-    for output in ("Q", "Q_N"):
-        if output not in found:
-            raise StudyError(f"{path}: no entry for {output} of {cell.name} at {corner.name}, {temp:g} C")
-        row = found[output]
+        if row[key] in found:
+            raise StudyError(f"{path}: two rows for {row[key]} of {cell.name} at {corner.name}")
+        found[row[key]] = row
+    entries = {}
+    for name in names:
+        if name not in found:
+            raise StudyError(f"{path}: no entry for {name} of {cell.name} at {corner.name}, {temp:g} C")
+        row = found[name]
         samples = number(row, "samples", path)
         sigma = number(row, "sigma_mV", path) * 1e-3
         slope = number(row, "slope_mV_per_fF", path) * 1e-3 / 1e-15
         if samples < STUDY_SAMPLES:
-            raise StudyError(f"{path}: {output} of {cell.name} at {corner.name} has {samples:g} samples, "
+            raise StudyError(f"{path}: {name} of {cell.name} at {corner.name} has {samples:g} samples, "
                              f"not {STUDY_SAMPLES}")
         if not sigma > 0:
-            raise StudyError(f"{path}: sigma of {output} of {cell.name} at {corner.name} is {sigma:g} V")
+            raise StudyError(f"{path}: sigma of {name} of {cell.name} at {corner.name} is {sigma:g} V")
+        entries[name] = {"row": row, "sigma": sigma, "slope": slope,
+                         "study_extra": number(row, "extra_fF", path) * 1e-15}
+    return entries
+
+
+def margin(cell, corner, temp, path=STUDY):
+    """Load to keep back from the edge for mismatch: 3 sigma over the slope, the larger of Q and Q_N."""
+    outputs = {}
+    for output, entry in study_entries(study_rows(path), path, cell, corner, temp, "output", ("Q", "Q_N")).items():
+        sigma, slope = entry["sigma"], entry["slope"]
         if not slope > 0:
             raise StudyError(f"{path}: slope of {output} of {cell.name} at {corner.name} is {slope:g} V/F")
         outputs[output] = {"margin": SIGMAS * sigma / slope, "sigma": sigma, "slope": slope,
-                           "study_extra": number(row, "extra_fF", path) * 1e-15}
+                           "study_extra": entry["study_extra"]}
     return max(outputs.values(), key=lambda entry: entry["margin"])
 
 

@@ -33,11 +33,8 @@ COLUMNS = ["corner", "temp", "cell", "figure", "limit_V", "extra_fF", "clock_MHz
 
 def toward(lower, upper, sense):
     """Approach of a figure to its limit per farad of load, from nominal runs at two loads, each (load, value)."""
-    (load_low, value_low), (load_high, value_high) = lower, upper
-    if not load_high > load_low:
-        raise StudyError(f"the loads {load_low * 1e15:.3f} and {load_high * 1e15:.3f} fF do not rise")
-    rise = (value_high - value_low) / (load_high - load_low)
-    return -rise if sense == "min" else rise
+    found = low_mismatch.rise(lower, upper)
+    return -found if sense == "min" else found
 
 
 def point(corner):

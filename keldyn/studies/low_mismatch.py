@@ -47,12 +47,17 @@ def sigma(values):
     return statistics.stdev(values)
 
 
-def slope(lower, upper):
-    """Rise of the low level per farad of whole load between two nominal runs, each (load, level)."""
-    (load_low, level_low), (load_high, level_high) = lower, upper
+def rise(lower, upper):
+    """Rise of a figure per farad of load between two nominal runs, each (load, value)."""
+    (load_low, value_low), (load_high, value_high) = lower, upper
     if not load_high > load_low:
         raise StudyError(f"the loads {load_low * 1e15:.3f} and {load_high * 1e15:.3f} fF do not rise")
-    found = (level_high - level_low) / (load_high - load_low)
+    return (value_high - value_low) / (load_high - load_low)
+
+
+def slope(lower, upper):
+    """Rise of the low level per farad of whole load between two nominal runs, each (load, level)."""
+    found = rise(lower, upper)
     if not found > 0:
         raise StudyError(f"the low level falls by {-found * 1e-12:.3f} mV/fF as the load grows")
     return found
